@@ -1,0 +1,69 @@
+* Front-end bias generator
+.subckt fe_bias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP
+
+* NB reference diode, 20 uA
+XMNR IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=11.16u pd=11.16u
+
+* filter NB line
+XRNB IBIAS NB VSS rppd w=0.5u l=100u b=0
+XCNB NB VSS cap_cmim w=36.5u l=36.5u
+
+* PB reference diode, 20 uA
+XMPS PD NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=11.16u pd=11.16u
+XMPR PD PD VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
+
+* filter PB line
+XRPB PD PB VSS rppd w=0.5u l=100u b=0
+XCPB VDD PB cap_cmim w=36.5u l=36.5u
+
+* Clamp level. XMCA is one finger of the HG mirror pair at the onset
+* density (60 uA), XMCN a 40-finger copy of the clamp at 0.25 uA per
+* finger, so the clamp begins to conduct when the mirror reaches 1.2 mA.
+* Keep these sizes in step with fe_mirror_hg.
+XMCA A A VDD VDD sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* sink for both replicas, 70 uA
+XMCS A NB VSS VSS sg13_hv_nmos w=35u l=1u ng=7 as=10.2p ad=10.2p ps=39.1u pd=39.1u
+XMCP VCLAMP PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XMCN VCLAMP VCLAMP A VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* The clamp level is referred to VDD, so its filter goes to VDD.
+XCCL VDD VCLAMP cap_cmim w=36.5u l=36.5u
+
+* Cascode gate, replica at peak density. The replica npn runs with its
+* base about 0.2 V above its collector, which leaves the npns 0.5 to
+* 0.65 V of Vce at the peak and under 0.85 V at idle.
+XMVT VCAS PB VDD VDD sg13_hv_pmos w=100u l=1u ng=10 as=29p ad=29p ps=105.8u pd=105.8u
+XMVC VCAS VCAS COLR VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
+XMVB BASER PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+XRBC BASER COLR VSS rppd w=1u l=70u b=0
+XQR COLR BASER EMR VSS npn13G2 Nx=1 selft=0
+XCVC VCAS VSS cap_cmim w=57.7u l=57.7u
+
+* Servo the replica emitter onto IN. IN is sensed at a gate only, and
+* VCAS falls with IN while the input is still low at power-up. The
+* filter keeps pulses on IN out of VCAS.
+XRVI IN INF VSS rppd w=0.5u l=192u b=0
+XCVI INF VSS cap_cmim w=36.5u l=36.5u
+XMVS TAIL PB VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
+XMVA SERVO INF TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
+XMVE DUMMY EMR TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
+XMVD SERVO SERVO VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMVF DUMMY DUMMY VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
+XMVK EMR SERVO VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=61.4u
+
+* wire loads
+XCW1 NB VSS cparasitic c=40f
+XCW2 PB VSS cparasitic c=40f
+XCW3 VCAS VSS cparasitic c=20f
+XCW4 VCLAMP VSS cparasitic c=20f
+XCW5 IN VSS cparasitic c=10f
+XCW6 VREF VSS cparasitic c=10f
+XCW7 EMR VSS cparasitic c=5f
+XCW8 SERVO VSS cparasitic c=5f
+XCW9 INF VSS cparasitic c=5f
+XCW10 IBIAS VSS cparasitic c=10f
+XCW11 A VSS cparasitic c=10f
+XCW12 COLR VSS cparasitic c=5f
+XCW13 BASER VSS cparasitic c=5f
+XCW14 TAIL VSS cparasitic c=5f
+
+.ends fe_bias

@@ -1,0 +1,65 @@
+* Low-gain transimpedance core
+.subckt fe_tia_lg VDD VSS TIN TOUT NB PB
+
+* input pair against VR
+Xmin pa TIN tail VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+Xmref x VR tail VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+* pair tail
+Xmtail tail NB VSS VSS sg13_hv_nmos w=100u l=1u ng=20 as=3e-11 ad=3e-11 ps=0.000212 pd=0.000212
+
+* mirror load
+Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+
+* level shift follower
+Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+Xmfs y NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+
+* output devices
+Xq4a c4 y VSS VSS npn13G2 Nx=1 selft=0
+Xq4b c4 y VSS VSS npn13G2 Nx=1 selft=0
+* output cascode
+Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=3.6e-11 ad=3.6e-11 ps=0.000246 pd=0.000246
+* output pull-up and cascode
+Xmp4 po PB VDD VDD sg13_hv_pmos w=150u l=1u ng=15 as=4.5e-11 ad=4.5e-11 ps=0.000309 pd=0.000309
+Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=30u l=0.4u ng=3 as=9e-12 ad=9e-12 ps=6.18e-05 pd=6.18e-05
+
+* collector bleed
+Xrbl c4 VSS VSS rppd w=1u l=300u b=0
+
+* Miller compensation
+Xcc TOUT cz cap_cmim w=14.14u l=14.14u
+Xrz cz x VSS rppd w=1u l=12u b=0
+
+* quiescent input sink
+Xmci TIN vc4 si VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
+Xmsia si NB VSS VSS sg13_hv_nmos w=22.5u l=1u ng=9 as=6.75e-12 ad=6.75e-12 ps=5.04e-05 pd=5.04e-05
+
+* reference divider
+Xr1 VDD VR VSS rppd w=1u l=200u b=0
+Xr2 VR d2 VSS rppd w=1u l=60u b=0
+Xmd2 d2 d2 d1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
+Xmd1 d1 d1 VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
+Xcvr VR VSS cap_cmim w=36.51u l=36.51u
+
+* output cascode gate
+Xmb4 vc4 PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
+Xmr4 vc4 vc4 r4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+Xr4 r4 VSS VSS rppd w=1u l=200u b=0
+Xcvc4 vc4 VSS cap_cmim w=25.82u l=25.82u
+
+* pull-up cascode gate
+Xmbp vpc NB VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
+Xmrp vpc vpc rp VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+Xrp VDD rp VSS rppd w=1u l=120u b=0
+Xcvpc VDD vpc cap_cmim w=25.82u l=25.82u
+
+* wire loads
+Xwtin TIN VSS cparasitic c=2e-14
+Xwtout TOUT VSS cparasitic c=3e-14
+Xwx x VSS cparasitic c=1e-14
+Xwpa pa VSS cparasitic c=1e-14
+Xwy y VSS cparasitic c=1e-14
+Xwc4 c4 VSS cparasitic c=1e-14
+Xwtail tail VSS cparasitic c=5e-15
+.ends fe_tia_lg

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn. Each
+reviewer had only the specification and the plan, and worked concrete cases
+through it at the worst corner. Every finding below was shown with a failing
+case, the plan was fixed, and a run or test now covers it. Findings R1 to R10
+come from the first review. R11 comes from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit draws a 10% area spread for each npn13G2 instance, whatever its
+       Nx. With 10 HG and 1 LG devices the division ratio spreads by 10%, and a
+       bound of 9 to 11 on every sample fails with a probability near 0.99.
+     - blocks a row
+     - 80 HG and 8 LG instances, which spread the ratio by about 3.7%. The
+       spread is reported as sigma over mean, not bounded per sample.
+     - shift, 12 mismatch samples (division_ratio_spread)
+   * - R2
+     - At 9 mA the LG mirror carries 0.86 mA. Sized as a tenth of the HG
+       mirror its Vsg reaches 1.74 V at slow_cold, CLG falls 0.29 V short of
+       the cascode stack and LG saturates on the largest pulses.
+     - blocks a row
+     - fe_mirror_lg is sized for its own peak (Vsg of 1.3 V or less at
+       0.86 mA and -40 C).
+     - lin and shift at slow_cold and at VREF 0.8 V (lg_nonlin_vref,
+       lg_shift_vref)
+   * - R3
+     - At the peak each cascode unit carries 19 times its quiescent current
+       with its body 1.3 V under its source. Vce falls to 0.25 to 0.42 V at
+       slow_cold with VREF at 0.8 V.
+     - costs margin
+     - VCAS comes from a replica npn and cascode at peak density, and the
+       cascodes run at 0.12 V overdrive or less at the peak.
+     - shift (vce_min, vce_max), startup (vce_max_startup)
+   * - R4
+     - With Rf of 1.84 kOhm the 9 mA LG peak needs 1.67 V of swing at
+       slow_hot, more than the 1.5 V available, and clipping loses about 0.5%
+       of the charge.
+     - costs margin
+     - Rf is 1.6 kOhm, so the LG peak stays at 1.46 V at slow_hot.
+     - lin and shift at slow_hot
+   * - R5
+     - A clamp at a fixed level conducts from 1.9 to 3.8 mA of input at 3.0 V
+       and above 7 mA at 3.6 V. At tt the 3 mA pulse is then not clamped, so
+       lg_shift passes without the clamp acting.
+     - hides a failure
+     - The clamp level follows VDD through a replica of the HG mirror's input
+       device at the onset density. The shift testbench prints the clamp's
+       peak current and prints no lg_shift_pct when a clamped pulse carried
+       none.
+     - shift at every corner and in mismatch (clamp_peak_ua)
+   * - R6
+     - Negative-going outputs give negative output charges. lg_rt then reads
+       -167 Ohm, and the nonlinearity formula turns negative and passes any
+       spread.
+     - hides a failure
+     - The output charge is the integral of baseline minus output, and the
+       extraction fails on any gain of zero or less.
+     - pytest (test_swapped_polarity_fails, test_lin_swapped_polarity_fails)
+   * - R7
+     - lg_shift is the whole gain change from 0.5 to 9 mA. The LG mirror's
+       pair offset moves the gain by about 0.47% per mV between those pulses,
+       so a 100 um² pair costs about 0.5% in the worst of 12 samples.
+     - blocks a row
+     - The gain change is budgeted at 0.5% with mismatch, and the LG mirror
+       pair has 400 um² or more, or source degeneration.
+     - shift, 12 mismatch samples (lg_shift_mc)
+   * - R8
+     - A 0.35 mA TIA core into 2.3 pF has a unity-gain frequency of at most
+       240 MHz, and the sensor's return resistance lowers the input pole, so
+       HG lands near 135 MHz at slow_hot before extraction.
+     - costs margin
+     - The HG core runs at 0.6 mA and the LG core at 0.2 mA, with one
+       feedback network design. The sensor return is 2 Ohm and the 2 pF pad is
+       on IN.
+     - bw at every corner
+   * - R9
+     - The plan integrated 4 nV/sqrt(Hz) times 2 pi f 40 pF flat to 160 MHz.
+       Through the real roll-off the sensing amplifier alone gives 1.7 to
+       2.3 uA.
+     - costs margin
+     - The sensing amplifier is held at 3 nV/sqrt(Hz) or less, and the
+       estimate is stated as the testbench computes it.
+     - noise at every corner
+   * - R10
+     - 100 nH against the 40 pF sensor rings at 80 MHz with a characteristic
+       impedance of 50 Ohm. Any Zin that meets the zin row leaves a step
+       overshoot of 40 to 50%, and behind the cable the fast loop loses the
+       40 pF that sets its dominant pole.
+     - stretch row unmet
+     - The cable testbench records the overshoot, and the loops testbench runs
+       the fast loop behind the cable too.
+     - cable (cable_overshoot), loops (pm_cf_cable)
+   * - R11
+     - VCAS followed VREF, not IN. At power-up with VREF at 0.8 V, VCAS rises
+       to about 2.5 V while IN is still held near 0 V and the npns are off.
+       The cascodes then lift the collectors to about 1.6 V, which is the npn
+       breakdown and above the 1.5 V limit. Only zin, lin and shift ran at
+       VREF 0.8 V.
+     - blocks a row
+     - See fe_bias: VCAS is derived from IN. The startup testbench prints the
+       largest Vce from the collector sense ports of fe_cb, at VREF 0.55 and
+       0.8 V.
+     - startup at VREF 0.55 and 0.8 V (vce_max_startup)
