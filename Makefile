@@ -29,8 +29,9 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# parts that are not built yet
 layout lvs pex model linearity-long datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; grep -E '^($@|drawn|model|datasheet|linearity)' signoff/pending; exit 1
+	@echo "make $@: not built yet; the open items are:"; grep -v '^#' signoff/pending; exit 1
 
 clean:
 	rm -rf build

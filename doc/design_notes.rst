@@ -59,3 +59,92 @@ Clamp current probe
    value of @n.xdut.xcore.xmhg.xclamp.nsg13_hv_nmos[ids], and a measure on it
    silently returns that value. The shift testbench saves the vector before
    the transient.
+
+Input stage
+-----------
+
+Amplifier input device in triode
+   DRV sits one Vbe above IN, and the PMOS input device's source sits one Vsg
+   above IN. With the well on the source, Vsg (0.77 V at 0.25 mA) was barely
+   above Vbe (0.71 V), so the input device had 64 mV of Vds against a Vdsat of
+   166 mV and the gain collapsed. The wells of the input and load devices of
+   fe_cfa are now back-biased about 0.65 V above the common source by an rppd
+   in series with the tail, which raises the threshold by about 0.17 V.
+
+Amplifier pole near 30 MHz
+   With a fixed tail and a fixed DRV sink, the current that charges DRV had
+   to come from the common source, which then moved and multiplied the DRV
+   load by 3 to 4. The slow-loop entry device is now as large as the input
+   device, its drain current is mirrored into DRV, and the common source has
+   6 pF. Zin at 50 MHz, slow_hot, fell from 20 to 16 Ohm. The mirror adds
+   about 40% of the amplifier's noise power.
+
+DRV sink noise
+   The plain NB sink on DRV was the largest noise source (about 35% of the
+   noise power). It is now degenerated with rppd and mirrored from a local
+   reference degenerated in the same ratio, and the NB and PB lines are RC
+   filtered.
+
+Slow-loop offset
+   The first fe_lf had about 30 dB of gain, and IN sat 20 to 38 mV off VREF at
+   VREF 0.3 V. A longer input pair (6u/4u), wider mirror devices and 25 kOhm
+   of degeneration hold IN within 4.4 mV of VREF at every corner and setting.
+
+Vce under 0.45 V at the peak
+   At slow_hot the npns fell to 0.41 V at the 9 mA peak because VCAS dropped
+   by 0.1 V during the pulse. The collectors couple into VCAS through the
+   cascode gates, and the VCAS servo followed the droop of IN. VCAS now has
+   5 pF, the servo senses IN through a 100 kOhm and 2 pF filter, and the
+   replica npn's base sits 0.2 V rather than 0.3 V above its collector.
+
+Collector voltage at power-up
+   VCAS first followed VREF. With VREF at 0.8 V it rose to about 2.5 V while
+   IN was still low and the npns were off, and the cascodes could lift the
+   collectors to about 1.6 V. The replica emitter of fe_bias is now servoed
+   onto IN, which is sensed at a gate, so VCAS stays low until IN has risen.
+   The startup testbench reads the collectors through the sense ports of
+   fe_cb at VREF 0.55 and 0.8 V.
+
+Clamp level above VDD
+   The first clamp-level replica (one NMOS finger at 10 uA) needed VCLAMP
+   above VDD because of the NMOS body effect, so the PB source saturated.
+   With the 40-finger replica at 0.25 uA per finger VCLAMP sits about 0.12 V
+   under VDD at VDD 3.0 V, tt.
+
+Transimpedance stages
+---------------------
+
+TIN level spread
+   In the first core, every level referred to VSS (Vbe, Vgs, an rppd drop)
+   spread over more than the 2.1 to 2.3 V window across corners. The cores now
+   compare TIN with an internal reference made of two NMOS diodes and an rppd
+   fraction of VDD minus two Vgs, which holds TIN between 2.19 and 2.32 V.
+
+Operating point with a floating collector
+   The op of a core failed at fast_cold, because the output npn's collector
+   was held only by gmin while the cascode and the npn were off. An rppd bleed
+   of about 5 uA from that node to VSS fixed it.
+
+Slewing of the first core
+   The first core, a follower into a common-base npn, slewed at its high
+   impedance node on the largest LG pulses and lost 1.25% of the charge. It
+   was replaced by a two-stage Miller amplifier with an NMOS pair.
+
+LG charge gain moves with amplitude
+   The charge that the LG TIA loses is the integral of the TIN excursion,
+   whose value is the closed-loop input impedance at low frequency,
+   1/(A1 gm4). The first stage's DC gain A1 is about 13, so this impedance is
+   20 Ohm at rest and 10 Ohm at the LG peak, where the output npns carry more
+   current. The LG gain therefore changes by 0.3 to 0.7% across the pulse set
+   in a block testbench, which is most of the channel's lg_shift.
+
+Whole channel
+-------------
+
+Operating point of the whole channel
+   With npn13G2 self-heating on, the op of the whole channel failed at tt
+   ("temperature limiting function received NaN", then gmin and source
+   stepping), and several mismatch samples failed after the TIA fix. No
+   ngspice option tried (rshunt, gmin, gmin and source steps) helped.
+   Self-heating is off on every npn13G2 (selft=0). Each npn dissipates
+   0.15 mW at most, a rise well under a kelvin.

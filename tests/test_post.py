@@ -133,3 +133,44 @@ def test_missing_raw_fails(tmp_path, capsys):
     for bench in ("lin", "shift", "zin", "bw", "loops", "noise", "startup", "cable"):
         code, found = run(bench, tmp_path, capsys)
         assert code == 1 and not found, bench
+
+
+def probe_runs(folder, loop, forward, left, right, freq):
+    """Write the two probe runs of a loop whose gain with loading is forward * right / (right + left)."""
+    current_lr = 1 / (right + forward * right + left)
+    v1, i1 = right * current_lr, -current_lr
+    v2 = left / (1 + forward + left / right)
+    i2 = -(v2 / right - 1)
+    rawwriter.write(folder / f"{loop}_v.raw", [("AC Analysis", {"frequency": freq + 0j, "v(r)": v1, "i(probe)": i1})])
+    rawwriter.write(folder / f"{loop}_i.raw", [("AC Analysis", {"frequency": freq + 0j, "v(r)": v2, "i(probe)": i2})])
+
+
+def test_loops_margins(tmp_path, capsys):
+    print("five probes, two-pole loops with known margins")
+    freq = np.logspace(1, 10, 901)
+    s = 2j * np.pi * freq
+    left, right = 10 + 0 * s, 1e6 + 0 * s
+    expected = {}
+    for index, loop in enumerate(("cf", "lf", "tia_hg", "tia_lg", "cf_cable")):
+        second = 1e8 * (1 + index)
+        forward = 1000 / ((1 + s / 1e5) * (1 + s / second))
+        probe_runs(tmp_path, loop, forward, left, right, freq)
+        loaded = forward * right / (right + left)
+        magnitude = np.abs(loaded)
+        crossing = np.flatnonzero(magnitude < 1)[0]
+        expected[loop] = 180 + np.degrees(np.angle(loaded[crossing]))
+    code, found = run("loops", tmp_path, capsys)
+    assert code == 0
+    for loop, margin in expected.items():
+        assert found[f"pm_{loop}_deg"] == pytest.approx(margin, abs=0.5), loop
+
+
+def test_noise_referred_to_input(tmp_path, capsys):
+    print("flat 1 nV/sqrt(Hz) at the output over 1 GHz through 1450 Ohm")
+    freq = np.linspace(1e4, 1e9, 20001)
+    rawwriter.write(tmp_path / "noise.raw", [("Noise Spectral Density Curves", {"frequency": freq, "onoise_spectrum": np.full(freq.size, 1e-9)})])
+    ac_freq = np.logspace(4, 9, 101)
+    rawwriter.write(tmp_path / "noise_ac.raw", [("AC Analysis", {"frequency": ac_freq + 0j, "v(out_hg)": 1450 / (1 + 1j * ac_freq / 2e8)})])
+    code, found = run("noise", tmp_path, capsys)
+    assert code == 0
+    assert found["in_rms_ua"] == pytest.approx(1e-9 * np.sqrt(1e9 - 1e4) / 1450 * 1e6, rel=2e-3)
