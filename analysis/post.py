@@ -107,7 +107,7 @@ def loop_margin(folder, loop):
 
 
 def loops(folder, **_):
-    for loop in ("cf", "lf", "tia_hg", "tia_lg", "cf_cable"):
+    for loop in ("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable"):
         report(f"pm_{loop}_deg", loop_margin(folder, loop), "deg")
 
 

@@ -1,7 +1,7 @@
 Loop gains by Tian's two-injection probe, and the fast loop behind the cable
 
 .include fixture.sp
-xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG CF_L CF_R LF_L LF_R HG_R LG_R sipm_fe_core
+xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG CF_L CF_R LF_L LF_R HG_R LG_R SV_L SV_R sipm_fe_core
 
 * supply and bias current
 vdd VDD 0 {vdd}
@@ -20,9 +20,11 @@ vprobe_hg HG_R OUT_HG dc 0 ac 0
 iprobe_hg 0 HG_R dc 0 ac 0
 vprobe_lg LG_R OUT_LG dc 0 ac 0
 iprobe_lg 0 LG_R dc 0 ac 0
+vprobe_sv SV_R SV_L dc 0 ac 0
+iprobe_sv 0 SV_R dc 0 ac 0
 
 * second channel, sensor behind 100 nH of cable with a Q of 20 at 80 MHz
-xcabled VDD 0 INC VREF IBIASC OUT_HGC OUT_LGC CC_L CC_R LFC LFC OUT_HGC OUT_LGC sipm_fe_core
+xcabled VDD 0 INC VREF IBIASC OUT_HGC OUT_LGC CC_L CC_R LFC LFC OUT_HGC OUT_LGC SVC SVC sipm_fe_core
 ibiasc VDD IBIASC 20u
 cbiasc IBIASC 0 1p
 xsensorc KC FC 0 sipm_array
@@ -88,6 +90,19 @@ let r = v(lg_r)
 let probe = i(vprobe_lg)
 write tia_lg_i.raw r probe
 alter iprobe_lg acmag=0
+
+alter vprobe_sv acmag=1
+ac dec 20 10 10G
+let r = v(sv_r)
+let probe = i(vprobe_sv)
+write vcas_v.raw r probe
+alter vprobe_sv acmag=0
+alter iprobe_sv acmag=1
+ac dec 20 10 10G
+let r = v(sv_r)
+let probe = i(vprobe_sv)
+write vcas_i.raw r probe
+alter iprobe_sv acmag=0
 
 alter vprobe_cc acmag=1
 ac dec 20 10 10G

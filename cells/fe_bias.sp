@@ -1,5 +1,5 @@
 * Front-end bias generator
-.subckt fe_bias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP
+.subckt fe_bias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVOG
 
 * NB reference diode, 20 uA
 XMNR IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=11.16u pd=11.16u
@@ -48,7 +48,9 @@ XMVA SERVO INF TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u 
 XMVE DUMMY EMR TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=21.16u pd=21.16u
 XMVD SERVO SERVO VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
 XMVF DUMMY DUMMY VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u pd=10.96u
-XMVK EMR SERVO VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=61.4u
+* The servo loop closes through SERVO and SERVOG in the level above, so
+* that a testbench can break it.
+XMVK EMR SERVOG VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=61.4u
 
 * wire loads
 XCW1 NB VSS cparasitic c=40f
@@ -59,6 +61,7 @@ XCW5 IN VSS cparasitic c=10f
 XCW6 VREF VSS cparasitic c=10f
 XCW7 EMR VSS cparasitic c=5f
 XCW8 SERVO VSS cparasitic c=5f
+XCW15 SERVOG VSS cparasitic c=5f
 XCW9 INF VSS cparasitic c=5f
 XCW10 IBIAS VSS cparasitic c=10f
 XCW11 A VSS cparasitic c=10f

@@ -29,7 +29,7 @@ Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=60u l=0.4u ng=6 as=1.8e-11 ad=1.8e-11 ps=0.
 Xrbl c4 VSS VSS rppd w=1u l=300u b=0
 
 * Miller compensation
-Xcc TOUT cz cap_cmim w=11.55u l=11.55u
+Xcc TOUT cz cap_cmim w=12.9u l=12.9u
 Xrz cz x VSS rppd w=1u l=3u b=0
 
 * quiescent input sink

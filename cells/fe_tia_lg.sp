@@ -1,15 +1,16 @@
 * Low-gain transimpedance core
 .subckt fe_tia_lg VDD VSS TIN TOUT NB PB
 
-* input pair against VR
-Xmin pa TIN tail VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
-Xmref x VR tail VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
-* pair tail
-Xmtail tail NB VSS VSS sg13_hv_nmos w=100u l=1u ng=20 as=3e-11 ad=3e-11 ps=0.000212 pd=0.000212
+* input pair against VR, 2.5u long for a first-stage gain near 60
+* and only 10u wide to keep the TIN load small for phase margin
+Xmin pa TIN tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
+Xmref x VR tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
+* pair tail, 140 uA
+Xmtail tail NB VSS VSS sg13_hv_nmos w=70u l=1u ng=14 as=2.1e-11 ad=2.1e-11 ps=0.0001484 pd=0.0001484
 
-* mirror load
-Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
-Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+* mirror load, 0.6u long as a balance of gain and the pa pole
+Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 
 * level shift follower
 Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
@@ -20,24 +21,24 @@ Xq4a c4 y VSS VSS npn13G2 Nx=1 selft=0
 Xq4b c4 y VSS VSS npn13G2 Nx=1 selft=0
 * output cascode
 Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=3.6e-11 ad=3.6e-11 ps=0.000246 pd=0.000246
-* output pull-up and cascode
-Xmp4 po PB VDD VDD sg13_hv_pmos w=150u l=1u ng=15 as=4.5e-11 ad=4.5e-11 ps=0.000309 pd=0.000309
+* output pull-up and cascode, 210 uA for the output pole and a lower rest input impedance
+Xmp4 po PB VDD VDD sg13_hv_pmos w=210u l=1u ng=21 as=6.3e-11 ad=6.3e-11 ps=0.0004326 pd=0.0004326
 Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=30u l=0.4u ng=3 as=9e-12 ad=9e-12 ps=6.18e-05 pd=6.18e-05
 
 * collector bleed
 Xrbl c4 VSS VSS rppd w=1u l=300u b=0
 
-* Miller compensation
-Xcc TOUT cz cap_cmim w=14.14u l=14.14u
-Xrz cz x VSS rppd w=1u l=12u b=0
+* Miller compensation, 0.22 pF with a 15 square zero resistor
+Xcc TOUT cz cap_cmim w=12.11u l=12.11u
+Xrz cz x VSS rppd w=1u l=15u b=0
 
 * quiescent input sink
 Xmci TIN vc4 si VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
 Xmsia si NB VSS VSS sg13_hv_nmos w=22.5u l=1u ng=9 as=6.75e-12 ad=6.75e-12 ps=5.04e-05 pd=5.04e-05
 
-* reference divider
+* reference divider, 45 square bottom leg to hold TIN near 2.2 V over supply
 Xr1 VDD VR VSS rppd w=1u l=200u b=0
-Xr2 VR d2 VSS rppd w=1u l=60u b=0
+Xr2 VR d2 VSS rppd w=1u l=45u b=0
 Xmd2 d2 d2 d1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
 Xmd1 d1 d1 VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
 Xcvr VR VSS cap_cmim w=36.51u l=36.51u

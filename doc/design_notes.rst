@@ -136,10 +136,37 @@ LG charge gain moves with amplitude
    1/(A1 gm4). The first stage's DC gain A1 is about 13, so this impedance is
    20 Ohm at rest and 10 Ohm at the LG peak, where the output npns carry more
    current. The LG gain therefore changes by 0.3 to 0.7% across the pulse set
-   in a block testbench, which is most of the channel's lg_shift.
+   in a block testbench, which was most of the channel's lg_shift (0.52% at
+   fast_cold). The LG pair is now 10u/2.5u with a longer mirror load (0.6u),
+   40 uA moved from the tail to the pull-up, and Cc and Rz retuned to 0.22 pF
+   and 15 squares. The impedance fell from 19 to about 3 Ohm, the block's
+   gain change to 0.03 to 0.08%, and the channel's lg_shift to 0.09% or less.
+
+Wide input pair loads TIN
+   A long and wide first pair lowered the input impedance but took the LG
+   loop margin down to 37 to 45 degrees, because its gate capacitance loads
+   TIN. The pair stays narrow (10u).
+
+Slow LG loop lets TIN swing
+   LG loops crossing over at 60 to 170 MHz were stable but let TIN swing by
+   430 mV on the largest pulse, and at slow_hot the LG mirror's output then
+   lost 0.4% of the charge. Moving current from the tail to the pull-up
+   keeps the crossover near 190 MHz at tt.
+
+HG margin at fast, hot and low supply
+   At ff, 3.0 V, 85 C with fast passives (a crossing run outside CI), the HG
+   TIA loop had 44 degrees. Cc of the HG core went from 0.2 to 0.25 pF, which
+   gives 52.6 degrees there and 60 degrees or more at the four corners, at
+   the cost of 9 MHz of HG bandwidth at slow_hot.
 
 Whole channel
 -------------
+
+VCAS servo without a stability figure
+   The servo that holds the VCAS replica's emitter on IN closed inside
+   fe_bias, so no testbench could break it. It now closes through the ports
+   SERVO and SERVOG, which sipm_fe ties, and the loops testbench measures a
+   margin of 110 degrees at tt.
 
 Operating point of the whole channel
    With npn13G2 self-heating on, the op of the whole channel failed at tt

@@ -6,6 +6,10 @@ reviewer had only the specification and the plan, and worked concrete cases
 through it at the worst corner. Every finding below was shown with a failing
 case, the plan was fixed, and a run or test now covers it. Findings R1 to R10
 come from the first review. R11 comes from a second reading of the plan.
+R12 to R19 come from a review of the changed plan, made after the blocks were
+built: a reviewer who had only the specification and the plan with its list of
+changes worked cases through it, with short block simulations where a number
+needed one.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +115,74 @@ come from the first review. R11 comes from a second reading of the plan.
        largest Vce from the collector sense ports of fe_cb, at VREF 0.55 and
        0.8 V.
      - startup at VREF 0.55 and 0.8 V (vce_max_startup)
+   * - R12
+     - The rows that the specification marks as extracted (zin, hg_bw,
+       lg_shift and the phase margins) are judged on the schematic of the
+       whole channel, and the TIAs are not drawn at all. The schematic margins
+       are thin enough that extraction could break them.
+     - hides a failure
+     - Not built yet. Once the core is drawn, a configuration runs zin, bw,
+       shift and loops on sipm_fe with the drawn leaves extracted.
+     - signoff/pending (drawn-core, extracted-rows)
+   * - R13
+     - Behind the 100 nH cable the 40 pF sensor leaves IN above the 80 MHz
+       resonance, and the fast loop's crossover moves to 500 to 800 MHz, where
+       a further pole of fe_cfa could leave it under 45 degrees.
+     - hides a failure
+     - The loops testbench already runs the fast loop behind the cable at
+       every corner. It crosses over near 660 MHz at tt and keeps 49.8 degrees
+       at fast_cold.
+     - loops at every corner (pm_cf_cable)
+   * - R14
+     - The servo that holds the VCAS replica's emitter on IN is a feedback
+       amplifier, but no testbench showed its stability, and every large
+       pulse kicks VCAS through the cascode gates.
+     - hides a failure
+     - The servo's loop now closes through the ports SERVO and SERVOG of
+       fe_bias, and the loops testbench probes it. Its gain is 34 at low
+       frequency, with a margin of 110 degrees at tt. The kick on VCAS is
+       covered by the collector voltages at the peak.
+     - loops (pm_vcas), shift (vce_min)
+   * - R15
+     - lg_shift was 0.52% at fast_cold and 0.76% in the worst of 12 mismatch
+       samples, more than the 0.5% budget, and the division ratio spread by
+       7.5% where the npn areas alone give 3.7%.
+     - costs margin
+     - The LG TIA's first stage now has more DC gain (10u/2.5u pair, retuned
+       compensation), and lg_shift fell to 0.09% or less, 0.22% in the worst
+       sample. The spread's cause is open. Over 8 seeds at fast_cold, the
+       HBT, MOS and passive mismatch alone give 2.4%, 2.0% and 0.3%, while
+       all of them together give 5.3% on the same seeds.
+     - shift, 12 mismatch samples (lg_shift_mc, division_ratio_spread);
+       signoff/pending
+   * - R16
+     - At slow_hot the 9 mA LG peak needs 1.45 V of the 1.5 V swing, and the
+       LG share spreads by about 3.4% (one sigma) with the npn areas, so some
+       parts could clip at 9 mA. The mismatch rows ran at tt only.
+     - costs margin
+     - lin and shift now also run their mismatch samples at slow_hot.
+     - lin and shift at slow_hot with mismatch (lg_nonlin_mc_hot,
+       lg_shift_mc_hot)
+   * - R17
+     - At 3.6 V the clamp level sits only 30 to 45 mV under VDD, so its PB
+       source leaves saturation and the clamp onset moves from about 1.35 mA
+       to 1.65 or 1.7 mA of HG current, no longer the same at 3.0 and 3.6 V.
+     - costs margin
+     - Accepted. The clamp still carries 1.4 mA or more on the 3 mA pulse at
+       fast_cold (3.6 V), and no row depends on the exact onset.
+     - shift at fast_cold (clamp_peak_ua)
+   * - R18
+     - The current-feedback loop has 52.6 degrees at slow_cold against the
+       60-degree stretch row.
+     - stretch row unmet
+     - Recorded with its figure.
+     - loops (pm_cf_stretch); signoff/pending
+   * - R19
+     - A partial channel took 1.2 ms per time point, so a 12-pulse lin run
+       was estimated at 3 to 4 minutes and the whole sign-off at about
+       90 CPU minutes.
+     - wrong
+     - The whole channel's lin run takes about 25 s at tt, because ngspice
+       takes long steps between the pulses. CI's duration is measured on
+       every run.
+     - CI (signoff run)

@@ -146,12 +146,12 @@ def probe_runs(folder, loop, forward, left, right, freq):
 
 
 def test_loops_margins(tmp_path, capsys):
-    print("five probes, two-pole loops with known margins")
+    print("six probes, two-pole loops with known margins")
     freq = np.logspace(1, 10, 901)
     s = 2j * np.pi * freq
     left, right = 10 + 0 * s, 1e6 + 0 * s
     expected = {}
-    for index, loop in enumerate(("cf", "lf", "tia_hg", "tia_lg", "cf_cable")):
+    for index, loop in enumerate(("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable")):
         second = 1e8 * (1 + index)
         forward = 1000 / ((1 + s / 1e5) * (1 + s / second))
         probe_runs(tmp_path, loop, forward, left, right, freq)
