@@ -12,27 +12,28 @@ Xmtail tail NB VSS VSS sg13_hv_nmos w=70u l=1u ng=14 as=2.1e-11 ad=2.1e-11 ps=0.
 Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 
-* level shift follower
+* level shift follower, one Vgs down to the npn bases
 Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 Xmfs y NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 
-* output devices
+* output devices, two npns for the 0.86 mA LG peak
 Xq4a c4 y VSS VSS npn13G2 Nx=1 selft=0
 Xq4b c4 y VSS VSS npn13G2 Nx=1 selft=0
-* output cascode
+* output cascode, wide for the 0.9 mA peak
 Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=3.6e-11 ad=3.6e-11 ps=0.000246 pd=0.000246
 * output pull-up and cascode, 210 uA for the output pole and a lower rest input impedance
 Xmp4 po PB VDD VDD sg13_hv_pmos w=210u l=1u ng=21 as=6.3e-11 ad=6.3e-11 ps=0.0004326 pd=0.0004326
 Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=30u l=0.4u ng=3 as=9e-12 ad=9e-12 ps=6.18e-05 pd=6.18e-05
 
-* collector bleed
+* Bleed about 5 uA from the npn collectors, which gmin alone held
+* while the cascode and npns were off, and the op failed.
 Xrbl c4 VSS VSS rppd w=1u l=300u b=0
 
 * Miller compensation, 0.22 pF with a 15 square zero resistor
 Xcc TOUT cz cap_cmim w=12.11u l=12.11u
 Xrz cz x VSS rppd w=1u l=15u b=0
 
-* quiescent input sink
+* quiescent input sink, 4.5 NB units, cascoded on vc4
 Xmci TIN vc4 si VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
 Xmsia si NB VSS VSS sg13_hv_nmos w=22.5u l=1u ng=9 as=6.75e-12 ad=6.75e-12 ps=5.04e-05 pd=5.04e-05
 
