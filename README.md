@@ -30,36 +30,36 @@ The channel has no trim. Offsets and gains are untrimmed.
 
 ## Results
 
-Every figure below comes from the schematic (cells as transistors with estimated wire loads, no layout), run by `signoff sim signoff/frontend.toml BENCH --corner CORNER` at the four corners of the specification (tt, slow_cold, slow_hot, fast_cold). The mismatch rows are those of the typical corner, as `signoff run` judges them. The worst corner is named. No figure comes from an extracted layout or from the model yet.
+Every figure below comes from the schematic (cells as transistors with estimated wire loads, no layout), from one `signoff run signoff/frontend.toml` as CI runs it, over its six corners: the specification's tt, slow_cold, slow_hot and fast_cold, and two crossings of the ranges that are kept as corners (below). The mismatch rows are judged at tt. The worst corner is named. No figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | tt | Worst | Worst corner |
 |---|---|---|---|---|
 | zin (all VREF) | 20 Ohm max | 12.7 Ohm | 16.8 Ohm | slow_hot, VREF 0.3 V |
 | hg_bw | 100 MHz min | 209 MHz | 174 MHz | slow_hot |
-| lg_nonlin | 1.5% max | 0.036% | 0.060% | slow_cold |
+| lg_nonlin | 1.5% max | 0.036% | 0.081% | fast_slowpassives |
 | lg_nonlin_mc, 8 samples | 1.5% max | 0.080% | 0.080% | tt |
-| lg_shift | 1% max | 0.063% | 0.063% | tt |
+| lg_shift | 1% max | 0.063% | 0.16% | fast_slowpassives |
 | lg_shift_mc, 12 samples | 1% max | 0.17% | 0.17% | tt |
-| pm_cf | 45 deg min | 55.1 deg | 52.8 deg | slow_cold |
-| pm_tia_hg | 45 deg min | 61.0 deg | 60.3 deg | slow_hot |
-| pm_tia_lg | 45 deg min | 68.2 deg | 66.6 deg | fast_cold |
-| pm_lf | 45 deg min | 90.4 deg | 90.3 deg | slow_hot |
-| noise (estimate from .noise) | 3 uA max | 2.19 uA | 2.40 uA | fast_cold |
+| pm_cf | 45 deg min | 55.1 deg | 52.7 deg | slow_cold |
+| pm_tia_hg | 45 deg min | 61.0 deg | 52.6 deg | fast_hot_low |
+| pm_tia_lg | 45 deg min | 68.2 deg | 57.1 deg | fast_hot_low |
+| pm_lf | 45 deg min | 90.4 deg | 90.2 deg | fast_hot_low |
+| noise (estimate from .noise) | 3 uA max | 2.19 uA | 2.42 uA | fast_hot_low |
 | power, tt only | 10 mW max | 9.63 mW | | |
 | lg_rt_tt, tt only | 120 to 180 Ohm | 144.9 Ohm | | |
 | division_ratio | 9 to 11 | 9.96 | 9.92 | slow_hot |
-| startup_err | 20 mV max | 0.7 mV | 1.1 mV | slow_hot |
+| startup_err | 20 mV max | 0.7 mV | 2.2 mV | fast_slowpassives |
 | startup_time | 20 us max | 2.0 us | 2.9 us | slow_hot |
 | model_lg | 2% max | not built | | |
-| pm_cf_stretch (stretch) | 60 deg min | 55.1 deg | 52.8 deg | slow_cold, unmet |
+| pm_cf_stretch (stretch) | 60 deg min | 55.1 deg | 52.7 deg | slow_cold, unmet |
 | cable_overshoot (stretch) | 10% max | 69% | 74% | fast_cold, unmet |
 | division_ratio_spread (stretch) | 5% max | 7.5% | 7.5% | tt, unmet |
 
-The project adds rows of its own: the split npns keep Vce between 0.48 V (slow_hot) and 0.84 V (fast_cold) through the shift pulses and the supply ramp (limits 0.4 and 1.5 V), the fast loop keeps 49.8 deg of margin behind 100 nH of cable (fast_cold, limit 45 deg), the VCAS servo keeps 108 deg (fast_cold), lg_nonlin and lg_shift hold at VREF 0.3 and 0.8 V (worst 0.060% and 0.069%), and their mismatch runs hold at slow_hot too (0.091% and 0.15%).
+The project adds rows of its own: the split npns keep Vce between 0.48 V (slow_hot) and 0.84 V (fast_cold) through the shift pulses and the supply ramp (limits 0.4 and 1.5 V), the fast loop keeps 49.8 deg of margin behind 100 nH of cable (fast_cold, limit 45 deg), the VCAS servo keeps 108 deg (fast_cold), lg_nonlin and lg_shift hold at VREF 0.3 and 0.8 V (worst 0.097% and 0.16%, fast_slowpassives), and their mismatch runs hold at slow_hot too (0.091% and 0.15%).
+
+Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`), and every row holds there.
 
 The division ratio spreads by 7.5% at tt (sigma over mean of 12 mismatch samples), more than the 3.7% that the npn areas alone give. Runs with one kind of mismatch at a time give less than that together, so the cause is still open. The spread is reported, not bounded per sample.
-
-Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. Every row holds at both, and at slow_fastpassives, which `make crossings` runs (see `doc/crossings.md`).
 
 ## Using it
 
