@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+import loopmodel
 import rawwriter
 from analysis import post
 
@@ -137,10 +138,7 @@ def test_missing_raw_fails(tmp_path, capsys):
 
 def probe_runs(folder, loop, forward, left, right, freq):
     """Write the two probe runs of a loop whose gain with loading is forward * right / (right + left)."""
-    current_lr = 1 / (right + forward * right + left)
-    v1, i1 = right * current_lr, -current_lr
-    v2 = left / (1 + forward + left / right)
-    i2 = -(v2 / right - 1)
+    v1, i1, v2, i2 = loopmodel.probe_readings(forward, left, right)
     rawwriter.write(folder / f"{loop}_v.raw", [("AC Analysis", {"frequency": freq + 0j, "v(r)": v1, "i(probe)": i1})])
     rawwriter.write(folder / f"{loop}_i.raw", [("AC Analysis", {"frequency": freq + 0j, "v(r)": v2, "i(probe)": i2})])
 

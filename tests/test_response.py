@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import loopmodel
 from analysis import response
 
 FREQ = np.logspace(3, 10, 701)
@@ -98,12 +99,7 @@ def test_tian_recovers_known_loop():
     forward = 5 / (1 + s / 2e8)
     left = 30 + s * 1e-9
     right = 1 / (1 / 1e3 + s * 1e-12)
-    # run 1: series source, V(R) = V(L) + 1, V(L) = -A V(R) - ZL I, V(R) = ZR I, I counted from R to L
-    current_lr = 1 / (right + forward * right + left)
-    v1, i1 = right * current_lr, -current_lr
-    # run 2: 1 A into R
-    v2 = left / (1 + forward + left / right)
-    i2 = -(v2 / right - 1)
+    v1, i1, v2, i2 = loopmodel.probe_readings(forward, left, right)
     loop = response.tian_loop_gain(v1, i1, v2, i2)
     assert np.allclose(loop, forward * right / (right + left), rtol=1e-9)
 
