@@ -3,10 +3,14 @@ CONFIG := signoff/frontend.toml
 BENCHES := zin bw lin shift loops noise power startup cable
 PYTHON ?= python3
 
+DRAWN := fe_cb fe_cfa fe_mirror_hg fe_mirror_lg
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
 .PHONY: test unit typ corners crossings pending layout lvs pex model linearity-long datasheet clean
 
-# unit tests, whole sign-off, open items
-test: unit pending corners
+# unit tests, layout and extraction, whole sign-off, open items
+test: unit pending layout pex corners
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -43,8 +47,36 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# drawn leaves, from their scripts
+layout:
+	@for cell in $(DRAWN); do \
+	    echo "== drawing $$cell"; \
+	    klayout -zz -r layout/$$cell.py || exit 1; \
+	    test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
+	done
+
+# DRC and LVS of each drawn leaf
+lvs: layout
+	@status=0; for cell in $(DRAWN); do \
+	    echo "== drc and lvs of $$cell"; \
+	    signoff run signoff/$$cell.toml --only drc,lvs || status=1; \
+	done; exit $$status
+
+# Extract each drawn leaf and write the netlist that the benches simulate,
+# build/pex/CELL.spice: selft=0 restored on every npn13G2 (signoff writes
+# each with its Nx alone, and with self-heating on the channel's operating
+# point fails), the shorted npn dummies dropped, and the MOS fingers that
+# extraction writes one by one merged back into one device each.
+pex:
+	@mkdir -p build/pex
+	@for cell in $(DRAWN); do \
+	    echo "== extracting $$cell"; \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	    $(PYTHON) layout/pexnet.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
+
 # parts that are not built yet
-layout lvs pex model linearity-long datasheet:
+model linearity-long datasheet:
 	@echo "make $@: not built yet; the open items are:"; grep -v '^#' signoff/pending; exit 1
 
 clean:

@@ -107,7 +107,7 @@ def loop_margin(folder, loop):
 
 
 def loops(folder, **_):
-    for loop in ("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable"):
+    for loop in ("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable", "cf_peak", "tia_lg_peak"):
         report(f"pm_{loop}_deg", loop_margin(folder, loop), "deg")
 
 
@@ -152,7 +152,47 @@ def cable(folder, first, **_):
     report("overshoot_pct", 100 * max(overshoot, 0.0) / final, "%")
 
 
-BENCHES = {"lin": lin, "shift": shift, "zin": zin, "bw": bw, "loops": loops, "noise": noise, "startup": startup, "cable": cable}
+def dc(folder, name):
+    return rawfile.plot(Path(folder, name), "DC")
+
+
+def mirror(folder, start, **_):
+    """Signal ratio of a mirror over a DC sweep of its input signal, from the quiescent point up."""
+    data = dc(folder, "mirror.raw")
+    signal, output = np.real(data.scale), np.real(data["i(vtia)"])
+    if signal.size < 3 or signal[0] != 0 or np.any(np.diff(signal) <= 0):
+        raise FigureError("the sweep must rise from zero signal")
+    if not signal[-1] > start > 0:
+        raise FigureError(f"the sweep ends at {signal[-1]:g} A, not above the start of the range, {start:g} A")
+    ratio = (output[1:] - output[0]) / signal[1:]
+    if np.any(ratio <= 0):
+        raise FigureError("the mirror output moves against its input")
+    inside = signal[1:] >= start
+    reference = np.interp(start, signal[1:], ratio)
+    change = np.abs(ratio[inside] / reference - 1)
+    print(f"signal ratio {ratio[inside][0]:.5f} at {signal[1:][inside][0] * 1e6:.4g} uA, {ratio[-1]:.5f} at {signal[-1] * 1e6:.4g} uA")
+    report("ratio", ratio[-1])
+    report("ratio_change_pct", 100 * change.max(), "%")
+
+
+def split(folder, **_):
+    """LG share of the collector currents at 100 MHz against its low-frequency value."""
+    data = ac(folder, "split.raw")
+    freq, high, low = np.real(data.scale), data["i(ihg)"], data["i(ilg)"]
+    if not (freq[0] <= 1e3 and freq[-1] >= 100e6):
+        raise FigureError("the sweep must reach from 1 kHz or less to 100 MHz")
+    share = low / (low + high)
+    reference = share[0]
+    if not 0 < np.real(reference) < 1:
+        raise FigureError(f"the low-frequency LG share is {np.real(reference):.4g}, not between 0 and 1")
+    at = np.interp(np.log10(100e6), np.log10(freq), np.abs(share))
+    print(f"LG share {abs(reference):.5f} at {freq[0]:.3g} Hz, {at:.5f} at 100 MHz")
+    report("lg_share", abs(reference))
+    report("share_change_pct", 100 * abs(at / abs(reference) - 1), "%")
+
+
+BENCHES = {"lin": lin, "shift": shift, "zin": zin, "bw": bw, "loops": loops, "noise": noise, "startup": startup, "cable": cable,
+           "mirror": mirror, "split": split}
 
 
 def main(argv=None):
@@ -162,6 +202,7 @@ def main(argv=None):
     parser.add_argument("--first", type=float, default=2e-6, help="onset of the first pulse or step, s")
     parser.add_argument("--period", type=float, default=2e-6, help="spacing of the pulses, s")
     parser.add_argument("--count", type=int, default=1)
+    parser.add_argument("--start", type=float, default=50e-6, help="signal where a mirror's range begins, A")
     arguments = parser.parse_args(argv)
     print(f"reading the {arguments.bench} run in {arguments.folder}")
     try:

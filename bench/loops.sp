@@ -1,15 +1,16 @@
 Loop gains by Tian's two-injection probe, and the fast loop behind the cable
 
 .include fixture.sp
-xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG CF_L CF_R LF_L LF_R HG_R LG_R SV_L SV_R sipm_fe_core
+xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG CF_L CF_R LF_L LF_R HG_R LG_R SV_L SV_R VDD sipm_fe_core
 
 * supply and bias current
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 20u
 
-* sensor at the pad
+* sensor at the pad, with a DC current for the runs at the largest pulse
 xsensor K F 0 sipm_array
 vsense K IN 0
+ipeak K F dc 0
 
 * probes, series source from the driver side L to the driven side R
 vprobe_cf CF_R CF_L dc 0 ac 0
@@ -24,7 +25,7 @@ vprobe_sv SV_R SV_L dc 0 ac 0
 iprobe_sv 0 SV_R dc 0 ac 0
 
 * second channel, sensor behind 100 nH of cable with a Q of 20 at 80 MHz
-xcabled VDD 0 INC VREF IBIASC OUT_HGC OUT_LGC CC_L CC_R LFC LFC OUT_HGC OUT_LGC SVC SVC sipm_fe_core
+xcabled VDD 0 INC VREF IBIASC OUT_HGC OUT_LGC CC_L CC_R LFC LFC OUT_HGC OUT_LGC SVC SVC VDD sipm_fe_core
 ibiasc VDD IBIASC 20u
 cbiasc IBIASC 0 1p
 xsensorc KC FC 0 sipm_array
@@ -115,5 +116,33 @@ ac dec 20 10 10G
 let r = v(cc_r)
 let probe = i(vprobe_cc)
 write cf_cable_i.raw r probe
+alter iprobe_cc acmag=0
+
+* again at the 9 mA peak, where the slow loop settles the channel
+alter ipeak dc=9m
+alter vprobe_cf acmag=1
+ac dec 20 10 10G
+let r = v(cf_r)
+let probe = i(vprobe_cf)
+write cf_peak_v.raw r probe
+alter vprobe_cf acmag=0
+alter iprobe_cf acmag=1
+ac dec 20 10 10G
+let r = v(cf_r)
+let probe = i(vprobe_cf)
+write cf_peak_i.raw r probe
+alter iprobe_cf acmag=0
+
+alter vprobe_lg acmag=1
+ac dec 20 10 10G
+let r = v(lg_r)
+let probe = i(vprobe_lg)
+write tia_lg_peak_v.raw r probe
+alter vprobe_lg acmag=0
+alter iprobe_lg acmag=1
+ac dec 20 10 10G
+let r = v(lg_r)
+let probe = i(vprobe_lg)
+write tia_lg_peak_i.raw r probe
 .endc
 .end

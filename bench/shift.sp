@@ -1,7 +1,9 @@
 Low-gain charge shift, high-gain mirror linear and clamped
 
 .include fixture.sp
-xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG sipm_fe
+* channel with its loops closed as in sipm_fe, clamp drain through vclamp
+xdut VDD 0 IN VREF IBIAS OUT_HG OUT_LG BASE BASE CTRL CTRL OUT_HG OUT_LG SERVO SERVO CLAMPD sipm_fe_core
+vclamp VDD CLAMPD 0
 
 * supply and bias current
 vdd VDD 0 {vdd}
@@ -19,11 +21,11 @@ vfire FIRE F 0
 
 .control
 set num_threads=1
-save v(out_lg) v(out_hg) v(in) i(vfire) v(xdut.xcore.colhg) v(xdut.xcore.collg) @n.xdut.xcore.xmhg.xclamp.nsg13_hv_nmos[ids]
+save v(out_lg) v(out_hg) v(in) i(vfire) v(xdut.colhg) v(xdut.collg) i(vclamp)
 tran 0.1n 6.8u 0 1n
-let colhg = v(xdut.xcore.colhg)
-let collg = v(xdut.xcore.collg)
-let clamp = @n.xdut.xcore.xmhg.xclamp.nsg13_hv_nmos[ids]
+let colhg = v(xdut.colhg)
+let collg = v(xdut.collg)
+let clamp = i(vclamp)
 write shift.raw v(out_lg) v(out_hg) v(in) i(vfire) colhg collg clamp
 .endc
 .end

@@ -17,12 +17,13 @@ XRPB PD PB VSS rppd w=0.5u l=100u b=0
 XCPB VDD PB cap_cmim w=36.5u l=36.5u
 
 * Clamp level. XMCA is one finger of the HG mirror pair at the onset
-* density (60 uA), XMCN a 40-finger copy of the clamp at 0.25 uA per
-* finger, so the clamp begins to conduct when the mirror reaches 1.2 mA.
-* Keep these sizes in step with fe_mirror_hg.
-XMCA A A VDD VDD sg13_hv_pmos w=10u l=0.4u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* sink for both replicas, 70 uA
-XMCS A NB VSS VSS sg13_hv_nmos w=35u l=1u ng=7 as=10.2p ad=10.2p ps=39.1u pd=39.1u
+* density (80 uA), XMCN a 40-finger copy of the clamp at 0.25 uA per
+* finger, so the clamp begins to conduct when the mirror reaches 1.6 mA,
+* about 1.3 mA of input.
+* Keep these sizes in step with fe_mirror_hg (10u/0.6u fingers).
+XMCA A A VDD VDD sg13_hv_pmos w=10u l=0.6u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* sink for both replicas, 90 uA
+XMCS A NB VSS VSS sg13_hv_nmos w=45u l=1u ng=9 as=13.1p ad=13.1p ps=50.3u pd=50.3u
 XMCP VCLAMP PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMCN VCLAMP VCLAMP A VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 * The clamp level is referred to VDD, so its filter goes to VDD.

@@ -117,13 +117,4 @@ XML1 CLG VCAS COLLG VSS sg13_hv_nmos w=160u l=0.45u ng=16 as=46.4p ad=46.4p ps=1
 * input sink, 50 NB units
 XMS IN NB VSS VSS sg13_hv_nmos w=250u l=1u ng=50 as=72.5p ad=72.5p ps=279u pd=279u
 
-* wire loads
-XCW1 IN VSS cparasitic c=50f
-XCW2 BASE VSS cparasitic c=40f
-XCW3 COLHG VSS cparasitic c=30f
-XCW4 COLLG VSS cparasitic c=10f
-XCW5 CHG VSS cparasitic c=20f
-XCW6 CLG VSS cparasitic c=10f
-XCW7 VCAS VSS cparasitic c=30f
-
 .ends fe_cb

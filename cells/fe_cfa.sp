@@ -53,16 +53,4 @@ XCKF KG VSS cap_cmim w=36.5u l=36.5u
 XMK DRV KG KS VSS sg13_hv_nmos w=50u l=1u ng=10 as=14.5p ad=14.5p ps=55.8u pd=55.8u
 XRK KS VSS VSS rppd w=10u l=112u b=0
 
-* wire loads
-XCW1 IN VSS cparasitic c=20f
-XCW2 DRV VSS cparasitic c=30f
-XCW3 S VSS cparasitic c=30f
-XCW4 GL VSS cparasitic c=10f
-XCW5 CTRL VSS cparasitic c=10f
-XCW6 WELL VSS cparasitic c=20f
-XCW7 KS VSS cparasitic c=10f
-XCW8 D2 VSS cparasitic c=20f
-XCW9 KG VSS cparasitic c=10f
-XCW10 KB VSS cparasitic c=5f
-
 .ends fe_cfa

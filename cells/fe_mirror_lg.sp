@@ -13,11 +13,4 @@ XMCOUT OLG VCP SOUT VDD sg13_hv_pmos w=400u l=0.4u ng=40 as=79p ad=76p ps=435.8u
 XMBD VCP VCP VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS VCP NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XCVCP VCP VDD cap_cmim w=20u l=20u
-
-* wire loads
-XWCLG CLG VSS cparasitic c=30f
-XWOLG OLG VSS cparasitic c=30f
-XWSIN SIN VSS cparasitic c=10f
-XWSOUT SOUT VSS cparasitic c=10f
-XWVCP VCP VSS cparasitic c=20f
 .ends fe_mirror_lg

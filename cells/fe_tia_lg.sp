@@ -17,8 +17,10 @@ Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd
 Xmfs y NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
 
 * output devices, two npns for the 0.86 mA LG peak
-Xq4a c4 y VSS VSS npn13G2 Nx=1 selft=0
-Xq4b c4 y VSS VSS npn13G2 Nx=1 selft=0
+Xq4a c4 y ea VSS npn13G2 Nx=1 selft=0
+Xq4b c4 y eb VSS npn13G2 Nx=1 selft=0
+Xrea ea VSS VSS rppd w=4u l=1.6u b=0
+Xreb eb VSS VSS rppd w=4u l=1.6u b=0
 * output cascode, wide for the 0.9 mA peak
 Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=3.6e-11 ad=3.6e-11 ps=0.000246 pd=0.000246
 * output pull-up and cascode, 210 uA for the output pole and a lower rest input impedance

@@ -57,8 +57,27 @@ LG output cascode at the edge of saturation
 Clamp current probe
    Without a save of the device vector, ngspice keeps only the operating point
    value of @n.xdut.xcore.xmhg.xclamp.nsg13_hv_nmos[ids], and a measure on it
-   silently returns that value. The shift testbench saves the vector before
-   the transient.
+   silently returns that value. The shift testbench saved the vector before
+   the transient. Once fe_mirror_hg was drawn, extraction renumbered the
+   clamp device and the probe was lost. The clamp's drain is now the port
+   CLAMPD, tied to VDD in sipm_fe, and the shift testbench reads the clamp
+   current through a 0 V source there.
+
+Clamp leaked into the HG signal
+   The leaf testbench of fe_mirror_hg gave a signal ratio of 0.988 at 0.5 mA
+   of signal at slow_hot, because the clamp already carried 4.4 uA there. Its
+   onset sat at 1.2 mA of mirror current, which is 0.82 mA of input and under
+   the HG full scale. The replica in fe_bias now runs at 80 uA per finger,
+   so onset is at 1.6 mA of mirror current (about 1.3 mA of input), and the
+   ratio is 0.995 or better at every corner.
+
+HG gain spread by the kit's length draw
+   The kit gives every MOS device a length draw of 3 nm, whatever its area.
+   At 0.4u this moved each device of the HG mirror pair by 0.75% of current,
+   and over the 12 tt samples the HG charge gain spread by 1.25% from that
+   pair alone. The pair is now 0.6u long (0.60% over the same seeds), at a
+   cost of about 10 MHz of HG bandwidth at slow_hot. The clamp-level replica
+   in fe_bias follows it.
 
 Input stage
 -----------
@@ -153,6 +172,29 @@ Slow LG loop lets TIN swing
    lost 0.4% of the charge. Moving current from the tail to the pull-up
    keeps the crossover near 190 MHz at tt.
 
+LG loop rang at the largest pulse
+   With 9 mA drawn from IN the LG output npns carry about five times their
+   rest current, and the output stage's pole moved up against the pole of
+   the zero-nulling resistor at the first-stage output (near 1 GHz). The
+   pair was underdamped, so the LG loop crossed unity a second time at 0.9
+   to 1.1 GHz with -15 degrees of margin at tt and -60 degrees at
+   fast_cold, and the LG output rang by 0.22 V for 40 ns on the 9 mA pulse.
+   Shortening Rz to 6 to 11 squares moved the second crossing away but left
+   only 1.5 to 4.5 dB of gain margin at 9 mA. Each output npn now has
+   100 Ohm of rppd in its emitter, which holds the stage's transconductance
+   within about a factor of two from rest to the peak. The margin at 9 mA is
+   71 degrees or more with 6 dB or more of gain margin, and the ringing on
+   the 9 mA pulse is under 5 mV after 10 ns.
+
+LG output kicks the wrong way
+   On large pulses the LG output first rises, by 25 mV at 3 mA and 60 mV at
+   9 mA, for about 1 ns. CLG falls by 0.2 V within 2 ns of the edge, and the
+   gate-drain capacitance of the LG mirror's output device couples that edge
+   through the output cascode into TLG, which dips by 32 mV before the
+   mirrored current arrives. The TIA answers the dip with an upward step.
+   The charge returns within the window, so no figure moves, and the kick is
+   left as it is.
+
 HG margin at fast, hot and low supply
    At ff, 3.0 V, 85 C with fast passives (a crossing run outside CI), the HG
    TIA loop had 44 degrees. Cc of the HG core went from 0.2 to 0.25 pF, which
@@ -168,10 +210,22 @@ VCAS servo without a stability figure
    SERVO and SERVOG, which sipm_fe ties, and the loops testbench measures a
    margin of 110 degrees at tt.
 
+rppd vmax warnings
+   Several runs print "V(i1,c) voltage is greater than specified by vmax"
+   for rppd resistors. The kit's rppd card sets no vmax, so the r3_cmc
+   default of 9.9e9 V applies, and the warning can only come from a Newton
+   iteration that wandered, never from a final operating point, whose nodes
+   all lie between 0 V and VDD.
+
 Operating point of the whole channel
    With npn13G2 self-heating on, the op of the whole channel failed at tt
    ("temperature limiting function received NaN", then gmin and source
    stepping), and several mismatch samples failed after the TIA fix. No
    ngspice option tried (rshunt, gmin, gmin and source steps) helped.
    Self-heating is off on every npn13G2 (selft=0). Each npn dissipates
-   0.15 mW at most, a rise well under a kelvin.
+   0.15 mW at most, a rise well under a kelvin. signoff writes each
+   extracted npn13G2 with its Nx alone, so the kit's default selft=1 comes
+   back in the extraction, and every testbench failed once fe_cb and fe_cfa
+   were drawn. make pex writes build/pex/CELL.spice, signoff's extraction
+   with selft=0 restored on every npn13G2, and frontend.toml simulates that
+   netlist as the cell's extracted view.

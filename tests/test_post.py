@@ -131,7 +131,7 @@ def test_cable_overshoot(tmp_path, capsys):
 
 
 def test_missing_raw_fails(tmp_path, capsys):
-    for bench in ("lin", "shift", "zin", "bw", "loops", "noise", "startup", "cable"):
+    for bench in ("lin", "shift", "zin", "bw", "loops", "noise", "startup", "cable", "mirror", "split"):
         code, found = run(bench, tmp_path, capsys)
         assert code == 1 and not found, bench
 
@@ -144,12 +144,12 @@ def probe_runs(folder, loop, forward, left, right, freq):
 
 
 def test_loops_margins(tmp_path, capsys):
-    print("six probes, two-pole loops with known margins")
+    print("eight probes, two-pole loops with known margins")
     freq = np.logspace(1, 10, 901)
     s = 2j * np.pi * freq
     left, right = 10 + 0 * s, 1e6 + 0 * s
     expected = {}
-    for index, loop in enumerate(("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable")):
+    for index, loop in enumerate(("cf", "lf", "tia_hg", "tia_lg", "vcas", "cf_cable", "cf_peak", "tia_lg_peak")):
         second = 1e8 * (1 + index)
         forward = 1000 / ((1 + s / 1e5) * (1 + s / second))
         probe_runs(tmp_path, loop, forward, left, right, freq)
@@ -172,3 +172,80 @@ def test_noise_referred_to_input(tmp_path, capsys):
     code, found = run("noise", tmp_path, capsys)
     assert code == 0
     assert found["in_rms_ua"] == pytest.approx(1e-9 * np.sqrt(1e9 - 1e4) / 1450 * 1e6, rel=2e-3)
+
+
+def mirror_raw(folder, signal, output):
+    rawwriter.write(folder / "mirror.raw", [("DC transfer characteristic", {"i-sweep": signal, "i(vtia)": output})])
+
+
+def test_mirror_ratio_and_change(tmp_path, capsys):
+    print("mirror of signal ratio 0.98 at 50 uA that falls linearly by 0.5% to 0.86 mA")
+    signal = np.linspace(0, 0.86e-3, 87)
+    ratio = 0.98 * (1 - 0.005 * (signal - 50e-6) / (0.86e-3 - 50e-6))
+    mirror_raw(tmp_path, signal, 45e-6 + ratio * signal)
+    code, found = run("mirror", tmp_path, capsys, "--start", "50e-6")
+    assert code == 0
+    assert found["ratio"] == pytest.approx(0.98 * 0.995, rel=1e-6)
+    assert found["ratio_change_pct"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_mirror_change_picks_the_worst_in_both_orders(tmp_path, capsys):
+    print("a dip of 0.3% and a rise of 0.1%, then the same mirrored")
+    signal = np.linspace(0, 1e-3, 101)
+    bump = 0.003 * np.exp(-((signal - 0.3e-3) / 0.05e-3) ** 2) - 0.001 * np.exp(-((signal - 0.8e-3) / 0.05e-3) ** 2)
+    for shape in (bump, -bump[::-1]):
+        ratio = 1 - shape
+        mirror_raw(tmp_path, signal, ratio * signal)
+        code, found = run("mirror", tmp_path, capsys, "--start", "0.1e-3")
+        assert code == 0
+        assert found["ratio_change_pct"] == pytest.approx(0.3, rel=2e-2)
+
+
+def test_mirror_swapped_sign_fails(tmp_path, capsys):
+    signal = np.linspace(0, 1e-3, 101)
+    mirror_raw(tmp_path, signal, 1e-3 - signal)
+    code, found = run("mirror", tmp_path, capsys)
+    assert code == 1 and not found
+
+
+def test_mirror_range_beyond_sweep_fails(tmp_path, capsys):
+    signal = np.linspace(0, 0.4e-3, 41)
+    mirror_raw(tmp_path, signal, signal)
+    code, found = run("mirror", tmp_path, capsys, "--start", "0.5e-3")
+    assert code == 1 and not found
+
+
+def test_mirror_garbled_raw_fails(tmp_path, capsys):
+    (tmp_path / "mirror.raw").write_bytes(b"Title: x\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ti-sweep\tcurrent\nBinary:\n\x00\x01")
+    code, found = run("mirror", tmp_path, capsys)
+    assert code == 1 and not found
+
+
+def split_raw(folder, freq, high, low):
+    rawwriter.write(folder / "split.raw", [("AC Analysis", {"frequency": freq + 0j, "i(ihg)": high, "i(ilg)": low})])
+
+
+def test_split_share_change(tmp_path, capsys):
+    print("LG current with a pole at 1 GHz, HG ten times larger and flat")
+    freq = np.logspace(3, np.log10(200e6), 121)
+    low = 1 / (1 + 1j * freq / 1e9) + 0j
+    high = np.full(freq.size, 10 + 0j)
+    split_raw(tmp_path, freq, high, low)
+    code, found = run("split", tmp_path, capsys)
+    assert code == 0
+    assert found["lg_share"] == pytest.approx(1 / 11, rel=1e-6)
+    assert found["share_change_pct"] == pytest.approx(100 * (1 - 11 / np.sqrt(122)), rel=5e-3)
+
+
+def test_split_swapped_currents_fail(tmp_path, capsys):
+    freq = np.logspace(3, np.log10(200e6), 121)
+    split_raw(tmp_path, freq, np.full(freq.size, -10 + 0j), np.full(freq.size, 1 + 0j))
+    code, found = run("split", tmp_path, capsys)
+    assert code == 1 and not found
+
+
+def test_split_short_sweep_fails(tmp_path, capsys):
+    freq = np.logspace(3, 7, 41)
+    split_raw(tmp_path, freq, np.full(freq.size, 10 + 0j), np.full(freq.size, 1 + 0j))
+    code, found = run("split", tmp_path, capsys)
+    assert code == 1 and not found

@@ -1,0 +1,201 @@
+# LG cascode mirror layout
+
+import math
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from helpers import new_cell, place, port, rect, save, shapes_of, via_stack  # noqa: E402
+
+ROW_PITCH = 16.8
+
+
+def well(layout, top, number, x1, y1, x2, y2):
+    """Rectangle on a drawing layer that helpers.LAYERS does not name (NWell 31, ThickGateOx 44)."""
+    top.shapes(layout.layer(number, 0)).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def stripe_centres(layout, instance):
+    return sorted(box.center().x for box in shapes_of(layout, instance, "Metal1"))
+
+
+def gate_boxes(layout, instance):
+    return sorted(shapes_of(layout, instance, "GatPoly"), key=lambda box: box.left)
+
+
+def drop_vias(layout, top, x, y1, y2):
+    """Via1 column on a source/drain stripe between y1 and y2."""
+    rows = int(math.floor((y2 - y1 - 0.29) / 0.41)) + 1
+    via_stack(layout, top, "Metal1", "Metal2", x, (y1 + y2) / 2, 1, rows)
+
+
+def trunk(layout, top, x, y1, y2, stops, width=0.8):
+    """Metal3 trunk from y1 to y2 with a Via2 pair at every stop."""
+    rect(layout, top, "Metal3", x - width / 2, y1 - 0.3, x + width / 2, y2 + 0.3)
+    for y in stops:
+        via_stack(layout, top, "Metal2", "Metal3", x, y, 2, 1)
+
+
+def gate_bar(layout, top, gates, y_edge, below=True):
+    """Poly strap across the gate ends with a contact per gate, a Metal1 bar and a Metal2 strip."""
+    x1 = min(box.left for box in gates)
+    x2 = max(box.right for box in gates)
+    sign = -1 if below else 1
+    rect(layout, top, "GatPoly", x1, y_edge, x2, y_edge + sign * 0.44)
+    centre = y_edge + sign * 0.22
+    for box in gates:
+        x = box.center().x
+        rect(layout, top, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+    rect(layout, top, "Metal1", x1, centre - 0.18, x2, centre + 0.18)
+    rect(layout, top, "Metal2", x1, centre - 0.18, x2, centre + 0.18)
+    x = x1 + 0.2
+    while x < x2 - 0.2:
+        rect(layout, top, "Via1", x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
+        x += 1.0
+    return x1, x2, centre
+
+
+def centre(span):
+    return (span[0] + span[1]) / 2
+
+
+layout, top = new_cell("fe_mirror_lg")
+
+# floorplan in um
+X_ROW = 12.0
+Y_CASC = 1.5
+Y_IN1 = Y_CASC + 12.8
+Y_IN2 = Y_IN1 + 22.8
+
+# place the cascodes as A B B A
+cascode = {"w": "200u", "l": "0.4u", "ng": 20}
+cascode_order = ["A", "B", "B", "A"]
+cascodes = [place(layout, top, "pmosHV", cascode, X_ROW + index * ROW_PITCH, Y_CASC) for index in range(4)]
+row_right = max(box.right for box in shapes_of(layout, cascodes[-1], "Activ"))
+
+# place the input pair as A B B A under B A A B
+pair = {"w": "120u", "l": "2u", "ng": 6}
+input_orders = [["A", "B", "B", "A"], ["B", "A", "A", "B"]]
+input_rows = []
+for row_y in (Y_IN1, Y_IN2):
+    input_rows.append([place(layout, top, "pmosHV", pair, X_ROW + index * ROW_PITCH, row_y) for index in range(4)])
+
+# strap the cascode row
+cas_clg = (Y_CASC + 0.2, Y_CASC + 2.3)
+cas_olg = (Y_CASC + 2.7, Y_CASC + 4.8)
+cas_sin = (Y_CASC + 5.2, Y_CASC + 7.3)
+cas_sout = (Y_CASC + 7.7, Y_CASC + 9.8)
+for label, instance in zip(cascode_order, cascodes):
+    source, drain = (cas_sin, cas_clg) if label == "A" else (cas_sout, cas_olg)
+    for index, x in enumerate(stripe_centres(layout, instance)):
+        drop_vias(layout, top, x, *(source if index % 2 == 0 else drain))
+for strap in (cas_clg, cas_olg, cas_sin, cas_sout):
+    rect(layout, top, "Metal2", X_ROW, strap[0], row_right, strap[1])
+
+# strap the input rows
+input_straps = []
+for row_y, order, instances in zip((Y_IN1, Y_IN2), input_orders, input_rows):
+    straps = {"SIN": (row_y + 0.5, row_y + 6.0), "SOUT": (row_y + 7.0, row_y + 12.5), "VDD": (row_y + 13.5, row_y + 19.5)}
+    input_straps.append(straps)
+    for label, instance in zip(order, instances):
+        drain = straps["SIN"] if label == "A" else straps["SOUT"]
+        for index, x in enumerate(stripe_centres(layout, instance)):
+            drop_vias(layout, top, x, *(straps["VDD"] if index % 2 == 0 else drain))
+    rect(layout, top, "Metal2", X_ROW, straps["SIN"][0], row_right, straps["SIN"][1])
+    rect(layout, top, "Metal2", X_ROW, straps["SOUT"][0], row_right, straps["SOUT"][1])
+    rect(layout, top, "Metal2", 6.8, straps["VDD"][0], row_right, straps["VDD"][1])
+
+# place the cascode bias pair left of the rows
+x_mbd = 8.5
+mbd = place(layout, top, "pmosHV", {"w": "2u", "l": "1u", "ng": 1}, x_mbd, Y_CASC)
+x_mbs = 1.8
+mbs = place(layout, top, "nmosHV", {"w": "10u", "l": "1u", "ng": 2}, x_mbs, Y_CASC)
+
+# tie the input gates to CLG
+clg_bars = [gate_bar(layout, top, [box for instance in instances for box in gate_boxes(layout, instance)], row_y - 0.18)
+            for row_y, instances in zip((Y_IN1, Y_IN2), input_rows)]
+
+# tie the cascode gates and XMBD gate to VCP
+cas_gates = gate_boxes(layout, mbd) + [box for instance in cascodes for box in gate_boxes(layout, instance)]
+vcp_x1, vcp_x2, vcp_y = gate_bar(layout, top, cas_gates, Y_CASC - 0.18)
+mbs_centres = stripe_centres(layout, mbs)
+rect(layout, top, "Metal1", mbs_centres[1] - 0.3, vcp_y - 0.18, vcp_x1, vcp_y + 0.18)
+
+# connect XMBD drain to VCP and its source to VDD
+mbd_centres = stripe_centres(layout, mbd)
+rect(layout, top, "Metal1", mbd_centres[1] - 0.08, vcp_y, mbd_centres[1] + 0.08, Y_CASC + 0.5)
+drop_vias(layout, top, mbd_centres[0], Y_CASC + 0.2, Y_CASC + 1.8)
+rect(layout, top, "Metal2", 6.8, Y_CASC + 0.2, mbd_centres[0] + 0.1, Y_CASC + 1.8)
+
+# connect XMBS drain to VCP and its sources to VSS
+rect(layout, top, "Metal1", mbs_centres[1] - 0.08, vcp_y, mbs_centres[1] + 0.08, Y_CASC + 0.5)
+mbs_vss = (Y_CASC + 1.0, Y_CASC + 4.0)
+for x in (mbs_centres[0], mbs_centres[2]):
+    drop_vias(layout, top, x, *mbs_vss)
+rect(layout, top, "Metal2", 0.1, mbs_vss[0], mbs_centres[2] + 0.1, mbs_vss[1])
+
+# tie XMBS gate to NB
+nb_x1, nb_x2, nb_y = gate_bar(layout, top, gate_boxes(layout, mbs), Y_CASC + 5.18, below=False)
+
+# run CLG from the cascode drains to both input gate bars
+for index in range(3):
+    x = X_ROW + (index + 1) * ROW_PITCH - 0.45
+    stops = [centre(cas_clg)] + [bar[2] for bar in clg_bars]
+    trunk(layout, top, x, stops[0], stops[-1], stops)
+
+# run SIN and SOUT from the cascode sources to the input drains
+for label, index in zip(cascode_order, range(4)):
+    x = X_ROW + index * ROW_PITCH + 7.0
+    net = "SIN" if label == "A" else "SOUT"
+    first = centre(cas_sin if label == "A" else cas_sout)
+    stops = [first] + [centre(straps[net]) for straps in input_straps]
+    trunk(layout, top, x, stops[0], stops[-1], stops)
+
+# lay the NWell with ntap strips over every row edge
+tap_ys = [Y_CASC + 10.8, Y_IN1 + 20.8, Y_IN2 + 20.8]
+nwell_top = tap_ys[-1] + 1.7
+well(layout, top, 31, 7.5, Y_CASC - 1.0, row_right + 1.0, nwell_top)
+for tap_y in tap_ys:
+    place(layout, top, "ntap1", {"w": f"{row_right - X_ROW:.2f}u", "l": "1u"}, X_ROW, tap_y)
+    rect(layout, top, "Metal2", 6.8, tap_y, row_right, tap_y + 1.0)
+    for x in range(int(X_ROW) + 1, int(row_right), 2):
+        via_stack(layout, top, "Metal1", "Metal2", x, tap_y + 0.5, 2, 1)
+
+# run VDD up the left side
+vdd_stops = [Y_CASC + 1.0] + sorted([tap_y + 0.5 for tap_y in tap_ys] + [centre(straps["VDD"]) for straps in input_straps])
+trunk(layout, top, 7.3, vdd_stops[0], vdd_stops[-1], vdd_stops)
+well(layout, top, 44, -0.8, Y_CASC - 2.0, row_right + 1.8, nwell_top + 0.5)
+
+# tie the substrate beside XMBS
+place(layout, top, "ptap1", {"w": "1u", "l": "20u"}, 0.0, Y_CASC - 1.5)
+for y in (mbs_vss[0] + 0.6, mbs_vss[1] - 0.6):
+    via_stack(layout, top, "Metal1", "Metal2", 0.5, y, 1, 2)
+
+# place the VCP capacitor at the right edge
+cap_x = row_right + 2.5
+cap_y = Y_IN1 + 2.0
+place(layout, top, "cmim", {"w": "20u", "l": "20u"}, cap_x, cap_y)
+tab_x = cap_x + 3.0
+rect(layout, top, "Metal2", vcp_x2, vcp_y - 0.18, tab_x + 0.5, vcp_y + 0.18)
+rect(layout, top, "TopMetal1", tab_x - 1.0, vcp_y - 0.82, tab_x + 1.0, cap_y + 1.5)
+via_stack(layout, top, "Metal2", "TopMetal1", tab_x, vcp_y, 2, 2)
+
+# tie its bottom plate to VDD
+vdd_strap = input_straps[0]["VDD"]
+rect(layout, top, "Metal2", row_right, vdd_strap[0], row_right + 1.2, vdd_strap[1])
+via_stack(layout, top, "Metal2", "Metal5", row_right + 0.6, centre(vdd_strap), 2, 6)
+rect(layout, top, "Metal5", row_right + 0.2, vdd_strap[0] + 0.5, cap_x, vdd_strap[1] - 0.5)
+
+# label the ports
+port(layout, top, "VDD", "Metal2", X_ROW - 4.0, centre(input_straps[0]["VDD"]))
+port(layout, top, "VSS", "Metal2", 0.6, centre(mbs_vss))
+port(layout, top, "CLG", "Metal2", row_right - 0.5, centre(cas_clg))
+port(layout, top, "OLG", "Metal2", row_right - 0.5, centre(cas_olg))
+port(layout, top, "NB", "Metal2", (nb_x1 + nb_x2) / 2, nb_y, size=0.3)
+rect(layout, top, "Metal2", 0.1, Y_IN1 + 2.0, 1.1, Y_IN1 + 3.0)
+port(layout, top, "PB", "Metal2", 0.6, Y_IN1 + 2.5)
+
+save(layout, top)

@@ -1,0 +1,100 @@
+"""Layout helpers shared by the drawn leaves."""
+
+import os
+
+import pya
+
+GRID = 0.005
+
+# layer numbers of the kit's GDS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+
+LIBRARY = "SG13_dev"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def new_cell(name):
+    """Start a layout in the kit's technology with one top cell."""
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def layer(layout, name, datatype=None):
+    number, kind = LAYERS[name]
+    return layout.layer(number, kind if datatype is None else datatype)
+
+
+def place(layout, top, device, params, x, y, rotation=0, mirror=False):
+    """Place one kit PCell with string parameters at (x, y) um; returns the instance."""
+    cell = layout.create_cell(device, LIBRARY, {key: str(value) if not isinstance(value, int) else value for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {device}")
+    transform = pya.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+    return top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+
+
+def rect(layout, top, name, x1, y1, x2, y2):
+    """Draw one rectangle (a strap) on a metal or other drawing layer."""
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer(layout, name)).insert(box)
+    return box
+
+
+def via_stack(layout, top, bottom, upper, x, y, columns=2, rows=2):
+    """Place the kit's via stack from layer bottom to layer upper, centred at (x, y)."""
+    cell = layout.create_cell("via_stack", LIBRARY, {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows,
+                                                     "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2),
+                                                     "vt2_columns": 1, "vt2_rows": 1})
+    box = cell.dbbox()
+    transform = pya.DCplxTrans(1.0, 0, False, snap(x - box.center().x), snap(y - box.center().y))
+    return top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+
+
+def port(layout, top, name, metal, x, y, size=0.4):
+    """Label a port with a text on the metal's text datatype (25) over a pin shape."""
+    number, _ = LAYERS[metal]
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(snap(x), snap(y))))
+    half = size / 2
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
+
+
+def shapes_of(layout, instance, name):
+    """Boxes of one layer inside a placed instance, in the top cell's um."""
+    index = layer(layout, name)
+    boxes = []
+    iterator = layout.cell(instance.cell_index).begin_shapes_rec(index)
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()).transformed(instance.dcplx_trans))
+        iterator.next()
+    return boxes
+
+
+def save(layout, top, folder="build/gds"):
+    """Flatten the kit's PCells into the top cell's GDS and write it."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{top.name}.gds")
+    layout.write(path)
+    print(f"wrote {path}")
+    return path
