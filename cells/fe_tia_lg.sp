@@ -3,29 +3,32 @@
 
 * input pair against VR, 2.5u long for a first-stage gain near 60
 * and only 10u wide to keep the TIN load small for phase margin
-Xmin pa TIN tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
-Xmref x VR tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
+Xmin pa TIN tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+Xmref x VR tail VSS sg13_hv_nmos w=10u l=2.5u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 * pair tail, 140 uA
-Xmtail tail NB VSS VSS sg13_hv_nmos w=70u l=1u ng=14 as=2.1e-11 ad=2.1e-11 ps=0.0001484 pd=0.0001484
+Xmtail tail NB VSS VSS sg13_hv_nmos w=70u l=1u ng=14 as=21p ad=21p ps=148.4u pd=148.4u
 
 * mirror load, 0.6u long as a balance of gain and the pa pole
-Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
-Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+Xmp1 pa pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
+Xmp2 x pa VDD VDD sg13_hv_pmos w=10u l=0.6u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
 
 * level shift follower, one Vgs down to the npn bases
-Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
-Xmfs y NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3e-12 ad=3e-12 ps=2.12e-05 pd=2.12e-05
+Xmf VDD x y VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
+Xmfs y NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=21.2u pd=21.2u
 
 * output devices, two npns for the 0.86 mA LG peak
 Xq4a c4 y ea VSS npn13G2 Nx=1 selft=0
 Xq4b c4 y eb VSS npn13G2 Nx=1 selft=0
+* Degenerate each output npn by about 100 Ohm. At the LG peak they carry
+* five times their rest current, and without it the output pole met the Rz
+* pole and the loop rang near 1 GHz.
 Xrea ea VSS VSS rppd w=4u l=1.6u b=0
 Xreb eb VSS VSS rppd w=4u l=1.6u b=0
 * output cascode, wide for the 0.9 mA peak
-Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=3.6e-11 ad=3.6e-11 ps=0.000246 pd=0.000246
+Xmc4 TOUT vc4 c4 VSS sg13_hv_nmos w=120u l=0.45u ng=10 as=36p ad=36p ps=246u pd=246u
 * output pull-up and cascode, 210 uA for the output pole and a lower rest input impedance
-Xmp4 po PB VDD VDD sg13_hv_pmos w=210u l=1u ng=21 as=6.3e-11 ad=6.3e-11 ps=0.0004326 pd=0.0004326
-Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=30u l=0.4u ng=3 as=9e-12 ad=9e-12 ps=6.18e-05 pd=6.18e-05
+Xmp4 po PB VDD VDD sg13_hv_pmos w=210u l=1u ng=21 as=63p ad=63p ps=432.6u pd=432.6u
+Xmpc4 TOUT vpc po VDD sg13_hv_pmos w=30u l=0.4u ng=3 as=9p ad=9p ps=61.8u pd=61.8u
 
 * Bleed about 5 uA from the npn collectors, which gmin alone held
 * while the cascode and npns were off, and the op failed.
@@ -36,34 +39,34 @@ Xcc TOUT cz cap_cmim w=12.11u l=12.11u
 Xrz cz x VSS rppd w=1u l=15u b=0
 
 * quiescent input sink, 4.5 NB units, cascoded on vc4
-Xmci TIN vc4 si VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
-Xmsia si NB VSS VSS sg13_hv_nmos w=22.5u l=1u ng=9 as=6.75e-12 ad=6.75e-12 ps=5.04e-05 pd=5.04e-05
+Xmci TIN vc4 si VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+Xmsia si NB VSS VSS sg13_hv_nmos w=22.5u l=1u ng=9 as=6.75p ad=6.75p ps=50.4u pd=50.4u
 
 * reference divider, 45 square bottom leg to hold TIN near 2.2 V over supply
 Xr1 VDD VR VSS rppd w=1u l=200u b=0
 Xr2 VR d2 VSS rppd w=1u l=45u b=0
-Xmd2 d2 d2 d1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
-Xmd1 d1 d1 VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
+Xmd2 d2 d2 d1 VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+Xmd1 d1 d1 VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 Xcvr VR VSS cap_cmim w=36.51u l=36.51u
 
 * output cascode gate
-Xmb4 vc4 PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3e-12 ad=3e-12 ps=2.06e-05 pd=2.06e-05
-Xmr4 vc4 vc4 r4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+Xmb4 vc4 PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+Xmr4 vc4 vc4 r4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xr4 r4 VSS VSS rppd w=1u l=200u b=0
 Xcvc4 vc4 VSS cap_cmim w=25.82u l=25.82u
 
 * pull-up cascode gate
-Xmbp vpc NB VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=1.06e-05 pd=1.06e-05
-Xmrp vpc vpc rp VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2e-12 ad=1.2e-12 ps=8.6e-06 pd=8.6e-06
+Xmbp vpc NB VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+Xmrp vpc vpc rp VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xrp VDD rp VSS rppd w=1u l=120u b=0
 Xcvpc VDD vpc cap_cmim w=25.82u l=25.82u
 
 * wire loads
-Xwtin TIN VSS cparasitic c=2e-14
-Xwtout TOUT VSS cparasitic c=3e-14
-Xwx x VSS cparasitic c=1e-14
-Xwpa pa VSS cparasitic c=1e-14
-Xwy y VSS cparasitic c=1e-14
-Xwc4 c4 VSS cparasitic c=1e-14
-Xwtail tail VSS cparasitic c=5e-15
+Xwtin TIN VSS cparasitic c=20f
+Xwtout TOUT VSS cparasitic c=30f
+Xwx x VSS cparasitic c=10f
+Xwpa pa VSS cparasitic c=10f
+Xwy y VSS cparasitic c=10f
+Xwc4 c4 VSS cparasitic c=10f
+Xwtail tail VSS cparasitic c=5f
 .ends fe_tia_lg

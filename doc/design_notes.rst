@@ -229,3 +229,32 @@ Operating point of the whole channel
    were drawn. make pex writes build/pex/CELL.spice, signoff's extraction
    with selft=0 restored on every npn13G2, and frontend.toml simulates that
    netlist as the cell's extracted view.
+
+Division ratio spread
+   Over the 12 tt samples the division ratio spread by 7.5%, about twice
+   what the npn areas were expected to give. The shift testbench was rerun
+   at tt on the same 12 seeds with mismatch kept in one block or device
+   family at a time (mm_ok=0 on every other device), on the schematic. The
+   table gives sigma over mean of the charge gains at 0.5 mA.
+
+   ============================  =======  =======  =====
+   Mismatch kept in              HG gain  LG gain  Ratio
+   ============================  =======  =======  =====
+   every device                  2.53%    5.61%    7.49%
+   every npn13G2                 0.27%    2.76%    2.97%
+   the npns of fe_cb             0.32%    3.22%    3.46%
+   every MOS device              1.88%    0.24%    1.81%
+   fe_mirror_hg                  1.26%    0.00%    1.25%
+   its input pair alone          1.25%    0.00%    1.25%
+   fe_mirror_lg                  0.00%    0.25%    0.25%
+   fe_tia_fb (rppd, cap_cmim)    0.20%    0.34%    0.45%
+   fe_bias, fe_cfa, fe_lf, TIAs  0.03%    0.00%    0.03%
+   ============================  =======  =======  =====
+
+   In the runs with every device drawn, the LG gain divided by the drawn LG
+   area share (8 LG areas against 80 HG areas) stays within 0.4% in every
+   sample, so no block multiplies the npn mismatch. Those runs happen to
+   draw an LG mean area that spreads by 6.3% over seeds 1 to 12, against
+   3.5% for independent draws. Over 60 seeds the same netlist gives 4.3%
+   and an area ratio spread of 4.4%. The rest came from the HG mirror pair,
+   which is now 0.6u long (see "HG gain spread by the kit's length draw").

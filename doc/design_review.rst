@@ -9,7 +9,9 @@ come from the first review. R11 comes from a second reading of the plan.
 R12 to R19 come from a review of the changed plan, made after the blocks were
 built: a reviewer who had only the specification and the plan with its list of
 changes worked cases through it, with short block simulations where a number
-needed one.
+needed one. R20 to R27 come from a reading of the first whole channel (its
+cells, testbenches, waveforms at every corner and a 9 mA operating point) and
+of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +188,82 @@ needed one.
        takes long steps between the pulses. CI's duration is measured on
        every run.
      - CI (signoff run)
+   * - R20
+     - On the 9 mA pulse of the shift testbench the LG output rang at about
+       860 MHz, by 0.13 to 0.22 V for up to 40 ns at fast_cold. With 9 mA DC
+       drawn from IN the LG loop crossed over a second time near 1 GHz with
+       -15 degrees of margin at tt and -60 degrees at fast_cold. Every margin
+       had been read at rest only.
+     - blocks a row's evidence
+     - The loops testbench runs the fast loop and the LG loop again at a 9 mA
+       DC input. The LG TIA's output npns have 100 Ohm of emitter
+       degeneration, which keeps the output stage's pole away from the
+       zero-nulling pole (design notes, "LG loop rang at the largest pulse").
+     - loops at every corner (pm_cf_peak, pm_tia_lg_peak)
+   * - R21
+     - Over the 12 tt samples the division ratio spread by 7.5% (HG charge
+       gain 2.5%, LG 5.7%), twice what the kit's draws were expected to give.
+     - costs margin
+     - Mismatch was kept in one block or device family at a time. The LG gain
+       divided by the drawn LG area share is constant within 0.4% in every
+       sample, so no block multiplies the npn mismatch. The HG mirror pair
+       multiplied its own through the kit's 3 nm length draw at 0.4u (1.25%)
+       and is now 0.6u long (0.60%). Seeds 1 to 12 draw an LG mean area that
+       spreads by 6.3% against 3.5% for independent draws (4.3% over 60
+       seeds). The spread stays reported.
+     - shift, 12 mismatch samples (division_ratio_spread); design notes,
+       "Division ratio spread"
+   * - R22
+     - The LG output first moves the wrong way on large pulses, by 25 mV at
+       3 mA and 60 mV at 9 mA.
+     - minor
+     - The path is the LG mirror's output-device gate-drain capacitance, which
+       couples the fast fall of CLG into TLG before the mirrored current
+       arrives. The charge returns within the window, so it is left as it is.
+     - shift waveform; design notes, "LG output kicks the wrong way"
+   * - R23
+     - Several runs print rppd "voltage is greater than specified by vmax"
+       warnings, which would mean a false operating point if they came from
+       the final one.
+     - minor
+     - The kit's rppd card sets no vmax, so the model's default of 9.9e9 V
+       applies, and only a Newton iteration can pass it.
+     - design notes, "rppd vmax warnings"
+   * - R24
+     - signoff writes each extracted npn13G2 with its Nx alone, so the kit's
+       default selft=1 comes back, and with self-heating on the whole
+       channel's operating point fails once fe_cb or fe_cfa is drawn.
+     - blocks every row
+     - make pex writes build/pex/CELL.spice from signoff's extraction with
+       selft=0 restored on every npn13G2, and each drawn leaf names it as its
+       extracted view. The same step merges the MOS fingers that extraction
+       writes one by one, which made the lin runs six times slower.
+     - every testbench with the drawn leaves; tests/test_pexnet.py
+   * - R25
+     - Extraction renumbers MOS devices, so the shift testbench's probe of the
+       clamp's drain current would be lost once fe_mirror_hg is drawn, and
+       with it the check that a clamped pulse clamped (R5).
+     - blocks a row's evidence
+     - The clamp's drain is the port CLAMPD, tied to VDD in sipm_fe. The
+       shift testbench reads the clamp current through a 0 V source there.
+     - shift at every corner (clamp_peak_ua)
+   * - R26
+     - Both planted circuit faults patched cells that are now drawn, so the
+       benches would simulate the unchanged extraction and miss them.
+     - blocks a check
+     - Each circuit fault patches the cell and its layout script alike, with
+       build = "make layout", so LVS still matches and the extraction carries
+       the slip.
+     - faults in CI (lg_mirror_ratio, clamp_gate_on_cascode_bias)
+   * - R27
+     - A capacitance-only extraction cannot see the one layout effect that
+       moves the DC split, the emitter strap resistance, and two of the
+       planned leaf rows depended on neighbours that their benches lacked.
+     - hides a failure
+     - IN enters the npn array at its centre on TopMetal1. The fe_cb layout
+       script solves the drawn strap network and stops the build when the LG
+       and HG emitters differ by more than 3 mOhm (they differ by
+       -0.225 mOhm). Each leaf row runs with the neighbours that set its
+       operating point.
+     - make layout; signoff/fe_cb.toml, fe_cfa.toml, fe_mirror_hg.toml,
+       fe_mirror_lg.toml

@@ -94,6 +94,9 @@ def unit_x(unit):
     return (unit - (UNITS - 1) / 2) * UNIT_PITCH
 
 
+STRAP_LIMIT = 3e-3
+
+
 class Network:
     """Resistor network solved by nodal analysis against one grounded node."""
 
@@ -385,6 +388,11 @@ lg_mean = sum(resistance[spot] for spot in lg_places) / len(lg_places)
 hg_mean = sum(resistance[spot] for spot in emitters if spot not in lg_places) / (len(emitters) - len(lg_places))
 print(f"LG mean {1e3 * lg_mean:.3f} mOhm, HG mean {1e3 * hg_mean:.3f} mOhm (* marks LG)")
 print(f"strap_difference_mohm = {1e3 * (lg_mean - hg_mean):.3f}")
+
+# Stop on a strap difference over 3 mOhm: at 9 mA it moves the split by 0.1%.
+if abs(lg_mean - hg_mean) > STRAP_LIMIT:
+    print(f"error: the LG and HG emitter straps differ by {1e3 * (lg_mean - hg_mean):.3f} mOhm, over {1e3 * STRAP_LIMIT:.0f} mOhm")
+    sys.exit(1)
 
 box = top.dbbox()
 print(f"cell size {box.width():.2f} x {box.height():.2f} um")

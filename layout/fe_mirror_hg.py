@@ -1,65 +1,14 @@
 # HG cascode mirror layout
 
-import math
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from helpers import new_cell, place, port, rect, save, shapes_of, via_stack  # noqa: E402
+from helpers import (centre, drop_vias, gate_bar, gate_boxes, new_cell, place, port, rect, save,  # noqa: E402
+                     shapes_of, stripe_centres, trunk, via_stack, well)
 
 ROW_PITCH = 11.0
-
-
-def well(layout, top, number, x1, y1, x2, y2):
-    """Rectangle on a drawing layer that helpers.LAYERS does not name (NWell 31, ThickGateOx 44)."""
-    top.shapes(layout.layer(number, 0)).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def stripe_centres(layout, instance):
-    return sorted(box.center().x for box in shapes_of(layout, instance, "Metal1"))
-
-
-def gate_boxes(layout, instance):
-    return sorted(shapes_of(layout, instance, "GatPoly"), key=lambda box: box.left)
-
-
-def drop_vias(layout, top, x, y1, y2):
-    """Via1 column on a source/drain stripe between y1 and y2."""
-    rows = int(math.floor((y2 - y1 - 0.29) / 0.41)) + 1
-    via_stack(layout, top, "Metal1", "Metal2", x, (y1 + y2) / 2, 1, rows)
-
-
-def trunk(layout, top, x, y1, y2, stops, width=0.8):
-    """Metal3 trunk from y1 to y2 with a Via2 pair at every stop."""
-    rect(layout, top, "Metal3", x - width / 2, y1 - 0.3, x + width / 2, y2 + 0.3)
-    for y in stops:
-        via_stack(layout, top, "Metal2", "Metal3", x, y, 2, 1)
-
-
-def gate_bar(layout, top, gates, y_edge, below=True):
-    """Poly strap across the gate ends with a contact per gate, a Metal1 bar and a Metal2 strip."""
-    x1 = min(box.left for box in gates)
-    x2 = max(box.right for box in gates)
-    sign = -1 if below else 1
-    rect(layout, top, "GatPoly", x1, y_edge, x2, y_edge + sign * 0.44)
-    centre = y_edge + sign * 0.22
-    for box in gates:
-        x = box.center().x
-        rect(layout, top, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
-    rect(layout, top, "Metal1", x1, centre - 0.18, x2, centre + 0.18)
-    rect(layout, top, "Metal2", x1, centre - 0.18, x2, centre + 0.18)
-    x = x1 + 0.2
-    while x < x2 - 0.2:
-        rect(layout, top, "Via1", x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
-        x += 1.0
-    return x1, x2, centre
-
-
-def centre(span):
-    return (span[0] + span[1]) / 2
 
 
 layout, top = new_cell("fe_mirror_hg")

@@ -1,6 +1,7 @@
 # Drawn core picture
 
 import os
+import sys
 
 import pya
 
@@ -16,7 +17,8 @@ x = 0.0
 for name in CELLS:
     path = f"build/gds/{name}.gds"
     if not os.path.exists(path):
-        raise SystemExit(f"error: {path} is missing; run make layout first")
+        print(f"error: {path} is missing; run make layout first")
+        sys.exit(1)
     source = pya.Layout()
     source.read(path)
     cell = layout.create_cell(name)
