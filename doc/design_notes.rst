@@ -258,3 +258,58 @@ Division ratio spread
    3.5% for independent draws. Over 60 seeds the same netlist gives 4.3%
    and an area ratio spread of 4.4%. The rest came from the HG mirror pair,
    which is now 0.6u long (see "HG gain spread by the kit's length draw").
+
+Drawn core and extraction
+-------------------------
+
+Testbenches six times slower on the extraction
+   signoff's extraction writes every MOS finger as a device of its own, so
+   the drawn leaves held 711 PSP instances where the schematics hold about
+   40, and one lin run at tt took 4 minutes instead of 39 s. make pex now
+   merges the fingers that share gate, bulk, length, finger width and both
+   diffusion nets into one device with their widths, finger counts and
+   junction areas summed (layout/pexnet.py). The lin run takes 43 s, and
+   lg_nonlin at tt moved from 0.0431% to 0.0417%.
+
+Parallel layout builds removed each other's modules
+   The kit's PCell library writes its preprocessed modules under fixed
+   names in the temporary folder and deletes them after loading. Two fault
+   builds that drew at the same time failed with FileNotFoundError in the
+   library. make layout gives every KLayout run a TMPDIR of its own.
+
+A stale extraction in a fault build
+   The circuit faults first rebuilt the layout only, and signoff refused
+   the old build/pex netlist as no extraction of the patched cell. Their
+   builds are now make layout pex.
+
+A layout script that stopped with a message still passed
+   KLayout exits with 0 when a script raises SystemExit with a message, so
+   the strap check of the fe_cb script would not have stopped make layout.
+   The script prints the error and calls sys.exit(1).
+
+Model
+-----
+
+Pole fit that never moved
+   The least-squares fit of each TIA's two poles returned its starting
+   values (1 ns and 0.2 ns), because steps in seconds were far below the
+   solver's scale. The poles are now fitted in decades of seconds.
+
+HG clamp fitted over the whole sweep
+   Fitted from 0 to 12 mA, the soft clamp took a sharpness of 1.4 and an HG
+   gain 33% above the transistors', because the HG mirror keeps rising
+   slowly above its onset. The fit now stops at 2 mA of input, past the HG
+   full scale where the HG TIA has clipped, and gives a gain within 0.3% of
+   the transistors' with a sharpness of 5.8 at tt.
+
+Long records on a PWL source
+   A PWL source of 120,000 points for the pile-up train made every time
+   step search the table, and the train ran for minutes. The records now
+   give every pulse its own EXP source, as the lin testbench does, and a
+   pulse alone is spaced 1 us from the next, where its tail has decayed by
+   e^-26.
+
+Charge of a pulse cut short in the pile-up train
+   With a 2 ns largest step, a pulse followed 60 ns later by another (a
+   window of only 60 ns) read up to 6.7% off the same pulse alone, from the
+   step size on its 1 ns edge. The records run with a 0.5 ns largest step.

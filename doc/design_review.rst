@@ -9,9 +9,9 @@ come from the first review. R11 comes from a second reading of the plan.
 R12 to R19 come from a review of the changed plan, made after the blocks were
 built: a reviewer who had only the specification and the plan with its list of
 changes worked cases through it, with short block simulations where a number
-needed one. R20 to R27 come from a reading of the first whole channel (its
+needed one. R20 to R28 come from a reading of the first whole channel (its
 cells, testbenches, waveforms at every corner and a 9 mA operating point) and
-of the plan for the drawn core.
+of the plan for the drawn core and the model.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,18 @@ of the plan for the drawn core.
        operating point.
      - make layout; signoff/fe_cb.toml, fe_cfa.toml, fe_mirror_hg.toml,
        fe_mirror_lg.toml
+   * - R28
+     - The transistors' lg_nonlin is 0.04 to 0.1%. A model 2% high at one end
+       of the pulse set and 2% low at the other passes model_lg yet reports
+       about 2% of nonlinearity in the long records. The LG gain's curvature
+       comes from the TIA input's excursion in transient, which no DC fit
+       shows, and the long records reach 12 mA, past the fitted range.
+     - hides a failure
+     - The model testbench fits the curvature from a transient of the LG
+       mirror and TIA on the lin pulse currents, and compares model and
+       transistors on the lin pulses extended by 10.5 and 12 mA. Rows of the
+       project's own hold the two nonlinearities within 0.05 points and the
+       error at 10.5 and 12 mA within 2%. A further row bounds the fitted LG
+       share, and the LG mirror fault is aimed at it.
+     - model at every corner (model_lg, model_lg_high, model_nonlin_agree,
+       model_k_lg); fault lg_mirror_ratio_model

@@ -30,36 +30,71 @@ The channel has no trim. Offsets and gains are untrimmed.
 
 ## Results
 
-Every figure below comes from the schematic (cells as transistors with estimated wire loads, no layout), from one `signoff run signoff/frontend.toml` as CI runs it, over its six corners: the specification's tt, slow_cold, slow_hot and fast_cold, and two crossings of the ranges that are kept as corners (below). The mismatch rows are judged at tt. The worst corner is named. No figure comes from an extracted layout or from the model yet.
+Every figure below comes from the `signoff run signoff/frontend.toml` that the [datasheet](doc/datasheet.md) names, run as CI runs it, over its six corners: the specification's tt, slow_cold, slow_hot and fast_cold, and two crossings of the ranges that are kept as corners (below). The worst corner is named. The column "From" says what was simulated. "Extracted core" is the whole channel with the four drawn leaves (fe_cb, fe_cfa, fe_mirror_hg, fe_mirror_lg) taken from their extracted layout and fe_bias, fe_lf and the TIAs as schematics with estimated wire loads. signoff itself prints "on the schematic" for these rows, because some leaves are still schematics. "Model" is the Verilog-A model against the same extracted core. The full table, with min, typical and max, is in the [datasheet](doc/datasheet.md).
 
-| Row | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| zin (all VREF) | 20 Ohm max | 12.7 Ohm | 16.8 Ohm | slow_hot, VREF 0.3 V |
-| hg_bw | 100 MHz min | 209 MHz | 174 MHz | slow_hot |
-| lg_nonlin | 1.5% max | 0.036% | 0.081% | fast_slowpassives |
-| lg_nonlin_mc, 8 samples | 1.5% max | 0.080% | 0.080% | tt |
-| lg_shift | 1% max | 0.063% | 0.16% | fast_slowpassives |
-| lg_shift_mc, 12 samples | 1% max | 0.17% | 0.17% | tt |
-| pm_cf | 45 deg min | 55.1 deg | 52.7 deg | slow_cold |
-| pm_tia_hg | 45 deg min | 61.0 deg | 52.6 deg | fast_hot_low |
-| pm_tia_lg | 45 deg min | 68.2 deg | 57.1 deg | fast_hot_low |
-| pm_lf | 45 deg min | 90.4 deg | 90.2 deg | fast_hot_low |
-| noise (estimate from .noise) | 3 uA max | 2.19 uA | 2.42 uA | fast_hot_low |
-| power, tt only | 10 mW max | 9.63 mW | | |
-| lg_rt_tt, tt only | 120 to 180 Ohm | 144.9 Ohm | | |
-| division_ratio | 9 to 11 | 9.96 | 9.92 | slow_hot |
-| startup_err | 20 mV max | 0.7 mV | 2.2 mV | fast_slowpassives |
-| startup_time | 20 us max | 2.0 us | 2.9 us | slow_hot |
-| model_lg | 2% max | not built | | |
-| pm_cf_stretch (stretch) | 60 deg min | 55.1 deg | 52.7 deg | slow_cold, unmet |
-| cable_overshoot (stretch) | 10% max | 69% | 74% | fast_cold, unmet |
-| division_ratio_spread (stretch) | 5% max | 7.5% | 7.5% | tt, unmet |
+| Row | Limit | tt | Worst | Worst corner | From |
+|---|---|---|---|---|---|
+| zin (all VREF) | 20 Ohm max | 12.6 Ohm | 16.6 Ohm | slow_hot, VREF 0.3 V | extracted core |
+| hg_bw | 100 MHz min | 201 MHz | 168 MHz | slow_hot | extracted core |
+| lg_nonlin | 1.5% max | 0.042% | 0.104% | fast_slowpassives | extracted core |
+| lg_nonlin_mc, 8 samples | 1.5% max | 0.108% | 0.108% | tt | extracted core |
+| lg_shift | 1% max | 0.056% | 0.204% | fast_slowpassives | extracted core |
+| lg_shift_mc, 12 samples | 1% max | 0.197% | 0.197% | tt | extracted core |
+| pm_cf | 45 deg min | 53.0 deg | 50.3 deg | slow_cold | extracted core |
+| pm_tia_hg | 45 deg min | 62.8 deg | 54.2 deg | fast_hot_low | extracted core |
+| pm_tia_lg | 45 deg min | 59.8 deg | 51.2 deg | fast_hot_low | extracted core |
+| pm_lf | 45 deg min | 90.2 deg | 90.1 deg | fast_hot_low | extracted core |
+| noise (estimate from .noise) | 3 uA max | 2.08 uA | 2.28 uA | fast_hot_low | extracted core |
+| power, tt only | 10 mW max | 9.70 mW | | | extracted core |
+| lg_rt_tt, tt only | 120 to 180 Ohm | 144.9 Ohm | | | extracted core |
+| division_ratio | 9 to 11 | 9.98 | 9.95 | slow_hot | extracted core |
+| startup_err | 20 mV max | 0.7 mV | 2.2 mV | fast_slowpassives | extracted core |
+| startup_time | 20 us max | 2.1 us | 2.9 us | slow_hot | extracted core |
+| model_lg | 2% max | 0.13% | 0.16% | fast_hot_low | model |
+| pm_cf_stretch (stretch) | 60 deg min | 53.0 deg | 50.3 deg | slow_cold, unmet | extracted core |
+| cable_overshoot (stretch) | 10% max | 70% | 74% | fast_cold, unmet | extracted core |
+| division_ratio_spread (stretch) | 5% max | 6.3% | 6.3% | tt, unmet | extracted core |
 
-The project adds rows of its own: the split npns keep Vce between 0.48 V (slow_hot) and 0.84 V (fast_cold) through the shift pulses and the supply ramp (limits 0.4 and 1.5 V), the fast loop keeps 49.8 deg of margin behind 100 nH of cable (fast_cold, limit 45 deg), the VCAS servo keeps 108 deg (fast_cold), lg_nonlin and lg_shift hold at VREF 0.3 and 0.8 V (worst 0.097% and 0.16%, fast_slowpassives), and their mismatch runs hold at slow_hot too (0.091% and 0.15%).
+The project adds rows of its own, all met:
 
-Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`), and every row holds there.
+| Row | Limit | Worst | Worst corner |
+|---|---|---|---|
+| vce_min, vce_max (split npns over the shift pulses) | 0.4 to 1.5 V | 0.46 V, 0.84 V | slow_hot, fast_cold |
+| vce_max_startup (supply ramp, VREF 0.55 and 0.8 V) | 1.5 V max | 0.84 V | fast_cold |
+| pm_cf_cable (fast loop behind 100 nH of cable) | 45 deg min | 53.0 deg | fast_cold |
+| pm_cf_peak (fast loop with 9 mA drawn from IN) | 45 deg min | 46.8 deg | slow_cold |
+| pm_tia_lg_peak (LG loop with 9 mA drawn from IN) | 45 deg min | 72.4 deg | fast_hot_low |
+| pm_vcas (VCAS servo) | 45 deg min | 108 deg | fast_cold |
+| lg_nonlin_vref, lg_shift_vref (VREF 0.3 and 0.8 V) | 1.5%, 1% max | 0.117%, 0.205% | fast_slowpassives |
+| lg_nonlin_mc_hot, lg_shift_mc_hot (mismatch at slow_hot) | 1.5%, 1% max | 0.120%, 0.165% | slow_hot |
+| model_lg_high (model at 10.5 and 12 mA) | 2% max | 1.03% | fast_slowpassives |
+| model_nonlin_agree (model against transistors) | 0.05 points max | 0.027 points | fast_slowpassives |
+| model_k_lg (fitted LG share) | 0.085 to 0.097 | 0.0906 to 0.0909 | |
 
-The division ratio spreads by 7.5% at tt (sigma over mean of 12 mismatch samples), more than the 3.7% that the npn areas alone give. Runs with one kind of mismatch at a time give less than that together, so the cause is still open. The spread is reported, not bounded per sample.
+Each drawn leaf also has a configuration of kind analog with one row on its extracted layout, run beside DRC and LVS (every corner, all met):
+
+| Configuration | Row | Limit | Worst |
+|---|---|---|---|
+| signoff/fe_cb.toml | LG share at 100 MHz against DC (cb_share_100mhz) | 1% max | 0.12% (slow_hot) |
+| signoff/fe_cfa.toml | input-stage Zin from DC to 50 MHz (cfa_zin) | 20 Ohm max | 15.3 Ohm (slow_hot) |
+| signoff/fe_mirror_hg.toml | HG mirror signal ratio at 0.5 mA (mirror_hg_ratio) | 0.99 to 1.01 | 0.995 (slow_hot) |
+| signoff/fe_mirror_lg.toml | LG mirror ratio change, 50 uA to 0.86 mA (mirror_lg_ratio_change) | 0.2% max | 0.055% (slow_hot) |
+
+Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`, from the schematic).
+
+The division ratio spreads by 6.3% at tt (sigma over mean of 12 mismatch samples). The LG gain follows the drawn npn areas within 0.4% in every sample, and seeds 1 to 12 happen to draw an LG area share that spreads by more than independent draws give (see "Division ratio spread" in `doc/design_notes.rst`). The spread is reported, not bounded per sample.
+
+## Drawn core
+
+![Drawn core: fe_cb, fe_cfa, fe_mirror_hg, fe_mirror_lg](doc/drawn_core.png)
+
+The picture is made by `make picture` (layout/picture.py) from the GDS that `make layout` writes. fe_cb holds the 8 by 11 npn13G2 array with a ring of dummies, the 8 LG devices two per quadrant and point-symmetric, and the 11 cascode units in one row with the LG unit in the middle. IN enters the emitter strap grid at its centre on TopMetal1, and the layout script solves the drawn strap network: the LG and HG emitters differ by -0.225 mOhm, against 3 mOhm allowed (0.1% of the split at 9 mA). The mirrors are interdigitated ABBA, fe_cfa puts its input device beside the slow-loop entry device and its DRV mirror common-centroid.
+
+`make pex` writes the netlists that every testbench simulates for the drawn leaves, build/pex/CELL.spice. Each is signoff's extraction of the GDS (capacitance only) with three changes made by layout/pexnet.py: selft=0 is restored on every npn13G2, because signoff writes each with its Nx alone and with self-heating on the whole channel's operating point fails; the shorted npn dummies are dropped; and the MOS fingers that extraction writes one by one are merged back into one device each, which makes the transient testbenches six times faster. signoff checks that each netlist still matches its schematic.
+
+## Model
+
+model/sipm_fe.va is a continuous-time Verilog-A model of the whole channel with the pins of sipm_fe, compiled by OpenVAF. The model testbench (model/fit.py, bench model) simulates the blocks at each corner, fits the parameters with scipy, and runs the model and the transistors on the lin pulses extended by 10.5 and 12 mA pulses. Its fitted parameters for the specification's four corners are in model/params/ (generated by `make model`). The long records on the model are in [doc/linearity-long.md](doc/linearity-long.md).
 
 ## Using it
 
@@ -67,23 +102,32 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with the packag
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/`, and the open items |
-| `make typ` | every testbench of the whole channel at the typical corner |
+| `make test` | the test command: pytest, the layout, extraction and model build, then `signoff run` on each configuration in `signoff/`, and the open items |
+| `make typ` | every testbench of the whole channel, and the model testbench, at the typical corner |
 | `make corners` | `signoff run` on each configuration: every corner, the VREF settings and the mismatch samples |
-| `make unit` | the pytest cases of the measurement scripts |
+| `make unit` | the pytest cases of the measurements, the extraction netlists, the model and its fit |
+| `make layout` | draws the four leaves into build/gds/ from layout/*.py |
+| `make lvs` | DRC and LVS of each drawn leaf |
+| `make pex` | extracts each drawn leaf into build/pex/ (above) |
+| `make model` | fits the model at `CORNER` (default tt) and writes model/params/CORNER.txt |
+| `make linearity-long` | dense amplitudes and a 1 MHz pile-up train on the model; rewrites doc/linearity-long.md |
+| `make datasheet` | writes doc/datasheet.md from the last `signoff run signoff/frontend.toml` |
 | `make crossings` | the shortest testbenches at the crossings of the ranges, outside CI; rewrites `doc/crossings.md` |
+| `make picture` | the picture of the drawn core |
 
-`make layout`, `make lvs`, `make pex`, `make model`, `make linearity-long` and `make datasheet` are not built yet and stop with the open items.
+The Makefile makes its own Python environment in build/venv from requirements.txt on first use, so `make typ` and `make test` work right after cloning on a machine with the tools above and KLayout, Magic, Netgen and OpenVAF.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf cell a file, and the top cell `sipm_fe` (with `sipm_fe_core`, the channel with its loops open) |
-| `bench/` | the ngspice testbenches, the bench SiPM (`sipm.sp`) and their common fixture |
-| `analysis/` | the measurements: raw file reader, charge, bandwidth, loop gain, phase margin, noise |
-| `signoff/` | the sign-off configuration, the equal copy of the locked limits, and the open items |
+| `cells/` | one leaf cell a file, and the top cell `sipm_fe` (with `sipm_fe_core`, the channel with its loops open and the clamp drain on a port) |
+| `bench/` | the ngspice testbenches of the whole channel and of each drawn leaf, the bench SiPM (`sipm.sp`) and their fixtures |
+| `layout/` | one KLayout script per drawn leaf, their helpers, the extraction post-processor and the picture script |
+| `model/` | the Verilog-A model, its fitting testbench, the long records and the fitted parameters |
+| `analysis/` | the measurements: raw file reader, charge, bandwidth, loop gain, phase margin, noise, and the datasheet generator |
+| `signoff/` | the configuration of the whole channel (frontend.toml) and of each drawn leaf, the equal copy of the locked limits, and the open items |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, the long records, the design review table, the design notes and the crossing runs |
 
-CI runs `.ci/run`, which installs the Python packages in a private environment and calls `make test`.
+CI runs `.ci/run`, which installs the system packages it needs and calls `make test`. The planted faults are three: an LG mirror finger slip (caught by division_ratio and by the model's fitted LG share), the clamp gate on the cascode bias (caught by vce_min), both patched into a cell and its layout script alike, and an LG collector strapped to the HG rail in the fe_cb layout (caught by LVS).
