@@ -226,7 +226,7 @@ Operating point of the whole channel
    0.15 mW at most, a rise well under a kelvin. signoff writes each
    extracted npn13G2 with its Nx alone, so the kit's default selft=1 comes
    back in the extraction, and every testbench failed once fe_cb and fe_cfa
-   were drawn. make pex writes build/pex/CELL.spice, signoff's extraction
+   were drawn. make extract writes build/pex/CELL.spice, signoff's extraction
    with selft=0 restored on every npn13G2, and frontend.toml simulates that
    netlist as the cell's extracted view.
 
@@ -265,7 +265,7 @@ Drawn core and extraction
 Testbenches six times slower on the extraction
    signoff's extraction writes every MOS finger as a device of its own, so
    the drawn leaves held 711 PSP instances where the schematics hold about
-   40, and one lin run at tt took 4 minutes instead of 39 s. make pex now
+   40, and one lin run at tt took 4 minutes instead of 39 s. make extract now
    merges the fingers that share gate, bulk, length, finger width and both
    diffusion nets into one device with their widths, finger counts and
    junction areas summed (layout/pexnet.py). The lin run takes 43 s, and
@@ -280,7 +280,7 @@ Parallel layout builds removed each other's modules
 A stale extraction in a fault build
    The circuit faults first rebuilt the layout only, and signoff refused
    the old build/pex netlist as no extraction of the patched cell. Their
-   builds are now make layout pex.
+   builds are now make layout extract.
 
 A layout script that stopped with a message still passed
    KLayout exits with 0 when a script raises SystemExit with a message, so

@@ -234,7 +234,7 @@ of the plan for the drawn core and the model.
        default selft=1 comes back, and with self-heating on the whole
        channel's operating point fails once fe_cb or fe_cfa is drawn.
      - blocks every row
-     - make pex writes build/pex/CELL.spice from signoff's extraction with
+     - make extract writes build/pex/CELL.spice from signoff's extraction with
        selft=0 restored on every npn13G2, and each drawn leaf names it as its
        extracted view. The same step merges the MOS fingers that extraction
        writes one by one, which made the lin runs six times slower.

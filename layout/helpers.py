@@ -96,7 +96,11 @@ def save(layout, top, folder="build/gds"):
     """Flatten the kit's PCells into the top cell's GDS and write it."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{top.name}.gds")
-    layout.write(path)
+
+    # Leave the timestamps out, so that the same script writes the same bytes.
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
     print(f"wrote {path}")
     return path
 

@@ -105,7 +105,7 @@ def kit_header():
     for cell in DRAWN:
         netlist = ROOT / "build" / "pex" / f"{cell}.spice"
         if not netlist.exists():
-            raise RecordError(f"{netlist} is missing; run make layout pex first")
+            raise RecordError(f"{netlist} is missing; run make layout extract first")
         lines.append(f".include {netlist}")
     lines += [f".include {ROOT / 'cells' / (cell + '.sp')}" for cell in SCHEMATIC]
     return lines

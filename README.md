@@ -80,7 +80,7 @@ Each drawn leaf also has a configuration of kind analog with one row on its extr
 | signoff/fe_mirror_hg.toml | HG mirror signal ratio at 0.5 mA (mirror_hg_ratio) | 0.99 to 1.01 | 0.995 (slow_hot) |
 | signoff/fe_mirror_lg.toml | LG mirror ratio change, 50 uA to 0.86 mA (mirror_lg_ratio_change) | 0.2% max | 0.055% (slow_hot) |
 
-Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`, from the schematic).
+Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`, from the extracted core).
 
 The division ratio spreads by 6.3% at tt (sigma over mean of 12 mismatch samples). The LG gain follows the drawn npn areas within 0.4% in every sample, and seeds 1 to 12 happen to draw an LG area share that spreads by more than independent draws give (see "Division ratio spread" in `doc/design_notes.rst`). The spread is reported, not bounded per sample.
 
@@ -90,7 +90,7 @@ The division ratio spreads by 6.3% at tt (sigma over mean of 12 mismatch samples
 
 The picture is made by `make picture` (layout/picture.py) from the GDS that `make layout` writes. fe_cb holds the 8 by 11 npn13G2 array with a ring of dummies, the 8 LG devices two per quadrant and point-symmetric, and the 11 cascode units in one row with the LG unit in the middle. IN enters the emitter strap grid at its centre on TopMetal1, and the layout script solves the drawn strap network: the LG and HG emitters differ by -0.225 mOhm, against 3 mOhm allowed (0.1% of the split at 9 mA). The mirrors are interdigitated ABBA, fe_cfa puts its input device beside the slow-loop entry device and its DRV mirror common-centroid.
 
-`make pex` writes the netlists that every testbench simulates for the drawn leaves, build/pex/CELL.spice. Each is signoff's extraction of the GDS (capacitance only) with three changes made by layout/pexnet.py: selft=0 is restored on every npn13G2, because signoff writes each with its Nx alone and with self-heating on the whole channel's operating point fails; the shorted npn dummies are dropped; and the MOS fingers that extraction writes one by one are merged back into one device each, which makes the transient testbenches six times faster. signoff checks that each netlist still matches its schematic.
+`make extract` writes the netlists that every testbench simulates for the drawn leaves, build/pex/CELL.spice, and `make pex` then runs each leaf's row on its extraction. Each is signoff's extraction of the GDS (capacitance only) with three changes made by layout/pexnet.py: selft=0 is restored on every npn13G2, because signoff writes each with its Nx alone and with self-heating on the whole channel's operating point fails; the shorted npn dummies are dropped; and the MOS fingers that extraction writes one by one are merged back into one device each, which makes the transient testbenches six times faster. signoff checks that each netlist still matches its schematic.
 
 ## Model
 
@@ -102,13 +102,14 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with the packag
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, the layout, extraction and model build, then `signoff run` on each configuration in `signoff/`, and the open items |
+| `make test` | the test command: pytest, the open items, the layout, extraction and model build, then `signoff run` on each configuration in `signoff/` |
 | `make typ` | every testbench of the whole channel, and the model testbench, at the typical corner |
 | `make corners` | `signoff run` on each configuration: every corner, the VREF settings and the mismatch samples |
 | `make unit` | the pytest cases of the measurements, the extraction netlists, the model and its fit |
 | `make layout` | draws the four leaves into build/gds/ from layout/*.py |
 | `make lvs` | DRC and LVS of each drawn leaf |
-| `make pex` | extracts each drawn leaf into build/pex/ (above) |
+| `make extract` | extracts each drawn leaf into build/pex/ (above) |
+| `make pex` | extracts the drawn leaves and simulates each one's row on its extraction |
 | `make model` | fits the model at `CORNER` (default tt) and writes model/params/CORNER.txt |
 | `make linearity-long` | dense amplitudes and a 1 MHz pile-up train on the model; rewrites doc/linearity-long.md |
 | `make datasheet` | writes doc/datasheet.md from the last `signoff run signoff/frontend.toml` |
