@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from helpers import (centre, drop_vias, gate_bar, gate_boxes, new_cell, place, port, rect, save,  # noqa: E402
+from helpers import (cascode_bias, centre, drop_vias, gate_bar, gate_boxes, new_cell, place, port, rect, save,  # noqa: E402
                      shapes_of, stripe_centres, trunk, via_stack, well)
 
 ROW_PITCH = 16.8
@@ -57,37 +57,12 @@ for row_y, order, instances in zip((Y_IN1, Y_IN2), input_orders, input_rows):
     rect(layout, top, "Metal2", X_ROW, straps["SOUT"][0], row_right, straps["SOUT"][1])
     rect(layout, top, "Metal2", 6.8, straps["VDD"][0], row_right, straps["VDD"][1])
 
-# place the cascode bias pair left of the rows
-x_mbd = 8.5
-mbd = place(layout, top, "pmosHV", {"w": "2u", "l": "1u", "ng": 1}, x_mbd, Y_CASC)
-x_mbs = 1.8
-mbs = place(layout, top, "nmosHV", {"w": "10u", "l": "1u", "ng": 2}, x_mbs, Y_CASC)
-
 # tie the input gates to CLG
 clg_bars = [gate_bar(layout, top, [box for instance in instances for box in gate_boxes(layout, instance)], row_y - 0.18)
             for row_y, instances in zip((Y_IN1, Y_IN2), input_rows)]
 
-# tie the cascode gates and XMBD gate to VCP
-cas_gates = gate_boxes(layout, mbd) + [box for instance in cascodes for box in gate_boxes(layout, instance)]
-vcp_x1, vcp_x2, vcp_y = gate_bar(layout, top, cas_gates, Y_CASC - 0.18)
-mbs_centres = stripe_centres(layout, mbs)
-rect(layout, top, "Metal1", mbs_centres[1] - 0.3, vcp_y - 0.18, vcp_x1, vcp_y + 0.18)
-
-# connect XMBD drain to VCP and its source to VDD
-mbd_centres = stripe_centres(layout, mbd)
-rect(layout, top, "Metal1", mbd_centres[1] - 0.08, vcp_y, mbd_centres[1] + 0.08, Y_CASC + 0.5)
-drop_vias(layout, top, mbd_centres[0], Y_CASC + 0.2, Y_CASC + 1.8)
-rect(layout, top, "Metal2", 6.8, Y_CASC + 0.2, mbd_centres[0] + 0.1, Y_CASC + 1.8)
-
-# connect XMBS drain to VCP and its sources to VSS
-rect(layout, top, "Metal1", mbs_centres[1] - 0.08, vcp_y, mbs_centres[1] + 0.08, Y_CASC + 0.5)
-mbs_vss = (Y_CASC + 1.0, Y_CASC + 4.0)
-for x in (mbs_centres[0], mbs_centres[2]):
-    drop_vias(layout, top, x, *mbs_vss)
-rect(layout, top, "Metal2", 0.1, mbs_vss[0], mbs_centres[2] + 0.1, mbs_vss[1])
-
-# tie XMBS gate to NB
-nb_x1, nb_x2, nb_y = gate_bar(layout, top, gate_boxes(layout, mbs), Y_CASC + 5.18, below=False)
+# place and strap the cascode bias pair left of the rows
+(vcp_x1, vcp_x2, vcp_y), mbs_vss, (nb_x1, nb_x2, nb_y), mbs_centres = cascode_bias(layout, top, cascodes, Y_CASC)
 
 # run CLG from the cascode drains to both input gate bars
 for index in range(3):

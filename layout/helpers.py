@@ -152,3 +152,35 @@ def gate_bar(layout, top, gates, y_edge, below=True):
 
 def centre(span):
     return (span[0] + span[1]) / 2
+
+
+def cascode_bias(layout, top, cascodes, y):
+    """Place the cascode gate pair left of a cascode row (XMBD, a diode to VDD, over XMBS on NB) and strap it.
+
+    Returns the VCP gate bar (x1, x2, y), the span of the VSS strap, the NB gate bar and XMBS's stripe centres.
+    """
+    mbd = place(layout, top, "pmosHV", {"w": "2u", "l": "1u", "ng": 1}, 8.5, y)
+    mbs = place(layout, top, "nmosHV", {"w": "10u", "l": "1u", "ng": 2}, 1.8, y)
+
+    # tie the cascode gates and XMBD gate to VCP
+    gates = gate_boxes(layout, mbd) + [box for instance in cascodes for box in gate_boxes(layout, instance)]
+    vcp = gate_bar(layout, top, gates, y - 0.18)
+    mbs_centres = stripe_centres(layout, mbs)
+    rect(layout, top, "Metal1", mbs_centres[1] - 0.3, vcp[2] - 0.18, vcp[0], vcp[2] + 0.18)
+
+    # connect XMBD drain to VCP and its source to VDD
+    mbd_centres = stripe_centres(layout, mbd)
+    rect(layout, top, "Metal1", mbd_centres[1] - 0.08, vcp[2], mbd_centres[1] + 0.08, y + 0.5)
+    drop_vias(layout, top, mbd_centres[0], y + 0.2, y + 1.8)
+    rect(layout, top, "Metal2", 6.8, y + 0.2, mbd_centres[0] + 0.1, y + 1.8)
+
+    # connect XMBS drain to VCP and its sources to VSS
+    rect(layout, top, "Metal1", mbs_centres[1] - 0.08, vcp[2], mbs_centres[1] + 0.08, y + 0.5)
+    vss = (y + 1.0, y + 4.0)
+    for x in (mbs_centres[0], mbs_centres[2]):
+        drop_vias(layout, top, x, *vss)
+    rect(layout, top, "Metal2", 0.1, vss[0], mbs_centres[2] + 0.1, vss[1])
+
+    # tie XMBS gate to NB
+    nb = gate_bar(layout, top, gate_boxes(layout, mbs), y + 5.18, below=False)
+    return vcp, vss, nb, mbs_centres
