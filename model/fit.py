@@ -49,16 +49,21 @@ def onsets():
     return [FIRST + index * PERIOD for index in range(len(PEAKS))]
 
 
+def write_spiceinit(folder):
+    """Load the kit's compiled models and run ngspice on one thread in this folder."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{kit / name}'" for name in KIT_OSDI]
+    lines += ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 class Runner:
     """Writes decks around the corner's header and netlist, and runs ngspice on each."""
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.folder.mkdir(parents=True, exist_ok=True)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        lines = [f"osdi '{kit / name}'" for name in KIT_OSDI]
-        lines += ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        write_spiceinit(self.folder)
 
     def run(self, name, body, control, model=False, transistors=True):
         includes = []

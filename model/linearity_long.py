@@ -12,10 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from analysis import charge, rawfile  # noqa: E402
-from fit import FIXTURE  # noqa: E402
+from fit import DECAY, FIXTURE, OSDI, RISE, SHAPE_PEAK, write_spiceinit  # noqa: E402
 
-OSDI = ROOT / "build" / "model" / "sipm_fe.osdi"
-RISE, DECAY, SHAPE_PEAK = 1e-9, 36e-9, 0.87761
 DENSE_COUNT, DENSE_LOW, DENSE_HIGH, DENSE_PERIOD = 200, 50e-6, 12e-3, 2e-6
 TRAIN_COUNT, TRAIN_RATE, TRAIN_SEED = 1000, 1e6, 20261221
 SPEED_COUNT = 8
@@ -23,7 +21,6 @@ SPEED_COUNT = 8
 ALONE_PERIOD = 1e-6
 # a pulse whose window holds none of the previous pulse's window
 ISOLATED = 650e-9
-KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CORNER_LIBS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 27, 3.3)}
 DRAWN = ("fe_cb", "fe_cfa", "fe_mirror_hg", "fe_mirror_lg")
 SCHEMATIC = ("fe_bias", "fe_lf", "fe_tia_hg", "fe_tia_lg", "fe_tia_fb")
@@ -111,12 +108,6 @@ def kit_header():
     return lines
 
 
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi '{kit / name}'" for name in KIT_OSDI] + ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def pileup_errors(train, alone, onsets, alone_onsets):
     """Output charge of each pulse of the train against the same pulse alone, over the same window, in %.
 
@@ -172,7 +163,7 @@ def main(argv=None):
             raise RecordError(f"{OSDI} is missing; run make {OSDI.relative_to(ROOT)} first")
         parameters = read_parameters(arguments.params)
         card = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-        spiceinit(folder)
+        write_spiceinit(folder)
         results = record(folder, card)
     except (RecordError, OSError, rawfile.RawFileError, charge.ChargeError) as error:
         print(f"error: {error}")
