@@ -53,21 +53,24 @@ XMVF DUMMY DUMMY VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u p
 * that a testbench can break it.
 XMVK EMR SERVOG VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=61.4u
 
-* wire loads
+* Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
+* per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal
 XCW1 NB VSS cparasitic c=40f
 XCW2 PB VSS cparasitic c=40f
-XCW3 VCAS VSS cparasitic c=20f
-XCW4 VCLAMP VSS cparasitic c=20f
+XCW3 VCAS VSS cparasitic c=30f
+XCW4 VCLAMP VSS cparasitic c=112f
 XCW5 IN VSS cparasitic c=10f
 XCW6 VREF VSS cparasitic c=10f
-XCW7 EMR VSS cparasitic c=5f
-XCW8 SERVO VSS cparasitic c=5f
-XCW15 SERVOG VSS cparasitic c=5f
-XCW9 INF VSS cparasitic c=5f
-XCW10 IBIAS VSS cparasitic c=10f
-XCW11 A VSS cparasitic c=10f
-XCW12 COLR VSS cparasitic c=5f
-XCW13 BASER VSS cparasitic c=5f
-XCW14 TAIL VSS cparasitic c=5f
+XCW7 EMR VSS cparasitic c=23f
+XCW8 SERVO VSS cparasitic c=14f
+XCW15 SERVOG VSS cparasitic c=16f
+XCW9 INF VSS cparasitic c=15f
+XCW10 IBIAS VSS cparasitic c=15f
+XCW11 A VSS cparasitic c=79f
+XCW12 COLR VSS cparasitic c=16f
+XCW13 BASER VSS cparasitic c=15f
+XCW14 TAIL VSS cparasitic c=19f
+XCW16 PD VSS cparasitic c=17f
+XCW17 DUMMY VSS cparasitic c=14f
 
 .ends fe_bias

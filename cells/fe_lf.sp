@@ -23,11 +23,16 @@ XRDB DB VSS VSS rppd w=0.5u l=96u b=0
 * dominant pole
 XCL CTRL VSS cap_cmim w=57.7u l=57.7u
 
-* wire loads
-XCW1 VREF VSS cparasitic c=10f
+* Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
+* per um of attached diffusion and 0.1 fF per um of gate
+XCW1 VREF VSS cparasitic c=11f
 XCW2 IN VSS cparasitic c=20f
-XCW3 CTRL VSS cparasitic c=20f
-XCW4 MIR VSS cparasitic c=5f
-XCW5 TAIL VSS cparasitic c=5f
+XCW3 CTRL VSS cparasitic c=30f
+XCW4 MIR VSS cparasitic c=16f
+XCW5 TAIL VSS cparasitic c=13f
+XCW6 SA VSS cparasitic c=11f
+XCW7 SB VSS cparasitic c=11f
+XCW8 DA VSS cparasitic c=13f
+XCW9 DB VSS cparasitic c=13f
 
 .ends fe_lf

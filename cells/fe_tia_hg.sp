@@ -57,12 +57,20 @@ Xmrp vpc vpc rp VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6
 Xrp VDD rp VSS rppd w=1u l=120u b=0
 Xcvpc VDD vpc cap_cmim w=25.82u l=25.82u
 
-* wire loads
-Xwtin TIN VSS cparasitic c=20f
-Xwtout TOUT VSS cparasitic c=30f
-Xwx x VSS cparasitic c=10f
-Xwpa pa VSS cparasitic c=10f
-Xwy y VSS cparasitic c=10f
-Xwc4 c4 VSS cparasitic c=10f
-Xwtail tail VSS cparasitic c=5f
+* Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
+* per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal,
+* and 10 fF more on the nets that cross the common-centroid pair.
+Xwtin TIN VSS cparasitic c=32f
+Xwtout TOUT VSS cparasitic c=40f
+Xwx x VSS cparasitic c=23f
+Xwpa pa VSS cparasitic c=24f
+Xwy y VSS cparasitic c=25f
+Xwc4 c4 VSS cparasitic c=34f
+Xwtail tail VSS cparasitic c=36f
+Xwpo po VSS cparasitic c=64f
+Xwsi si VSS cparasitic c=56f
+Xwcz cz VSS cparasitic c=10f
+Xwvc4 vc4 VSS cparasitic c=40f
+Xwvpc vpc VSS cparasitic c=20f
+Xwvr VR VSS cparasitic c=15f
 .ends fe_tia_hg
