@@ -12,4 +12,4 @@ rref VREFS VREF 1k
 cref VREF 0 1p
 
 * bias generator with its VCAS servo closed
-xbias VDD 0 IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVO fe_bias
+xbias VDD 0 IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVO CHG fe_bias

@@ -1,5 +1,5 @@
 * Front-end bias generator
-.subckt fe_bias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVOG
+.subckt fe_bias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVOG HGSUP
 
 * NB reference diode, 20 uA
 XMNR IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=11.16u pd=11.16u
@@ -17,13 +17,13 @@ XRPB PD PB VSS rppd w=0.5u l=100u b=0
 XCPB VDD PB cap_cmim w=36.5u l=36.5u
 
 * Clamp level. XMCA is one finger of the HG mirror pair at the onset
-* density (80 uA), XMCN a 40-finger copy of the clamp at 0.25 uA per
-* finger, so the clamp begins to conduct when the mirror reaches 1.6 mA,
-* about 1.3 mA of input.
+* density (65 uA), XMCN a 40-finger copy of the clamp at 0.25 uA per
+* finger, so the clamp begins to conduct when the mirror reaches 1.3 mA,
+* about 1.3 mA of input once HGSUP carries its share.
 * Keep these sizes in step with fe_mirror_hg (10u/0.6u fingers).
 XMCA A A VDD VDD sg13_hv_pmos w=10u l=0.6u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* sink for both replicas, 90 uA
-XMCS A NB VSS VSS sg13_hv_nmos w=45u l=1u ng=9 as=13.1p ad=13.1p ps=50.3u pd=50.3u
+* sink for both replicas, 75 uA
+XMCS A NB VSS VSS sg13_hv_nmos w=37.5u l=1u ng=5 as=10.9p ad=10.9p ps=41.5u pd=41.5u
 XMCP VCLAMP PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMCN VCLAMP VCLAMP A VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 * The clamp level is referred to VDD, so its filter goes to VDD.
@@ -53,10 +53,14 @@ XMVF DUMMY DUMMY VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=2.4p ad=2.4p ps=10.96u p
 * that a testbench can break it.
 XMVK EMR SERVOG VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=61.4u
 
+* Supply 300 uA of the HG collectors' 455 uA into CHG, so that the HG
+* mirror and the HG TIA's input sink carry only the rest.
+XMHS HGSUP PB VDD VDD sg13_hv_pmos w=270u l=1u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
+
 * Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
 * per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal
 XCW1 NB VSS cparasitic c=40f
-XCW2 PB VSS cparasitic c=40f
+XCW2 PB VSS cparasitic c=70f
 XCW3 VCAS VSS cparasitic c=30f
 XCW4 VCLAMP VSS cparasitic c=112f
 XCW5 IN VSS cparasitic c=10f
@@ -72,5 +76,6 @@ XCW13 BASER VSS cparasitic c=15f
 XCW14 TAIL VSS cparasitic c=19f
 XCW16 PD VSS cparasitic c=17f
 XCW17 DUMMY VSS cparasitic c=14f
+XCW18 HGSUP VSS cparasitic c=55f
 
 .ends fe_bias

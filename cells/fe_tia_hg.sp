@@ -33,9 +33,10 @@ Xrbl c4 VSS VSS rppd w=1u l=300u b=0
 Xcc TOUT cz cap_cmim w=12.9u l=12.9u
 Xrz cz x VSS rppd w=1u l=3u b=0
 
-* quiescent input sink, 45.5 NB units, cascoded on vc4
-Xmci TIN vc4 si VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=24p ad=24p ps=164.8u pd=164.8u
-Xmsia si NB VSS VSS sg13_hv_nmos w=225u l=1u ng=45 as=67.5p ad=67.5p ps=477u pd=477u
+* quiescent input sink, 15.5 NB units, cascoded on vc4; fe_bias supplies
+* the other 300 uA of the HG collector current at CHG
+Xmci TIN vc4 si VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=9p ad=9p ps=61.8u pd=61.8u
+Xmsia si NB VSS VSS sg13_hv_nmos w=75u l=1u ng=15 as=22.5p ad=22.5p ps=159u pd=159u
 Xmsib si NB VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u
 
 * reference divider, two Vgs plus a share of VDD for TIN near 2.2 V
@@ -60,7 +61,7 @@ Xcvpc VDD vpc cap_cmim w=25.82u l=25.82u
 * Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
 * per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal,
 * and 10 fF more on the nets that cross the common-centroid pair.
-Xwtin TIN VSS cparasitic c=32f
+Xwtin TIN VSS cparasitic c=25f
 Xwtout TOUT VSS cparasitic c=40f
 Xwx x VSS cparasitic c=23f
 Xwpa pa VSS cparasitic c=24f
@@ -68,7 +69,7 @@ Xwy y VSS cparasitic c=25f
 Xwc4 c4 VSS cparasitic c=34f
 Xwtail tail VSS cparasitic c=36f
 Xwpo po VSS cparasitic c=64f
-Xwsi si VSS cparasitic c=56f
+Xwsi si VSS cparasitic c=26f
 Xwcz cz VSS cparasitic c=10f
 Xwvc4 vc4 VSS cparasitic c=40f
 Xwvpc vpc VSS cparasitic c=20f

@@ -5,7 +5,7 @@
 * testbench closes them through its probes, and the shift testbench reads
 * the clamp current at CLAMPD.
 .subckt sipm_fe_core VDD VSS IN VREF IBIAS OUT_HG OUT_LG DRV BASE CTRL CTRLIN FB_HG FB_LG SERVO SERVOG CLAMPD
-xbias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVOG fe_bias
+xbias VDD VSS IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVOG CHG fe_bias
 xcb IN BASE VCAS CHG CLG COLHG COLLG NB VSS fe_cb
 xcfa VDD VSS IN CTRLIN DRV NB PB fe_cfa
 xlf VDD VSS VREF IN CTRL NB PB fe_lf
@@ -17,11 +17,12 @@ xtialg VDD VSS TLG OUT_LG NB PB fe_tia_lg
 xfblg TLG FB_LG VSS fe_tia_fb
 
 * Wires between the leaves, 0.12 fF per um over the lengths of the floorplan
-* (IN 350 um to fe_cfa, fe_lf and fe_bias; the bias rails 600 um each).
+* (IN 350 um to fe_cfa, fe_lf and fe_bias; CHG 200 um to both mirrors and
+* fe_bias; the bias rails 600 um each).
 * Each loop's wire sits on the side of the break point that drives it.
 xwin IN VSS cparasitic c=42f
 xwdrv DRV VSS cparasitic c=15f
-xwchg CHG VSS cparasitic c=10f
+xwchg CHG VSS cparasitic c=25f
 xwclg CLG VSS cparasitic c=10f
 xwthg THG VSS cparasitic c=12f
 xwtlg TLG VSS cparasitic c=12f

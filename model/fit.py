@@ -92,10 +92,11 @@ cbias IBIAS 0 1p
 vref VREFS 0 0.55
 rref VREFS VREF 1k
 cref VREF 0 1p
-xbias VDD 0 IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVO fe_bias
+xbias VDD 0 IBIAS VREF IN NB PB VCAS VCLAMP SERVO SERVO HGSUP fe_bias
 """
 
-INPUT_STAGE = BIAS + f"""xcb IN BASE VCAS CHGC CLGC COLHG COLLG NB 0 fe_cb
+INPUT_STAGE = BIAS + f"""vhgsup HGSUP CHG 0
+xcb IN BASE VCAS CHGC CLGC COLHG COLLG NB 0 fe_cb
 vchg CHG CHGC 0
 vclg CLG CLGC 0
 xcfa VDD 0 IN CTRL BASE NB PB fe_cfa
@@ -168,6 +169,7 @@ def tia(runner, branch, quiet):
     """Transimpedance, two poles, baseline and swing of one TIA with its feedback network."""
     core = f"fe_tia_{branch}"
     body = BIAS + f"""vin IN 0 0.55
+vhgsup HGSUP VDD 0
 xcore VDD 0 TIN OUT NB PB {core}
 xfb TIN OUT 0 fe_tia_fb
 iquiet 0 TIN {quiet:.6g}
@@ -213,6 +215,7 @@ def curvature(runner, fitted):
     """LG mirror and TIA on the LG share of the lin pulses: charge gain against amplitude."""
     scale = fitted["k_lg"] / fitted["mirror_lg"]
     body = BIAS + f"""vin IN 0 0.55
+vhgsup HGSUP VDD 0
 xmlg VDD 0 CLG TLG NB PB fe_mirror_lg
 xcore VDD 0 TLG OUT NB PB fe_tia_lg
 xfb TLG OUT 0 fe_tia_fb
