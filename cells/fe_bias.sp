@@ -55,7 +55,11 @@ XMVK EMR SERVOG VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=
 
 * Supply 300 uA of the HG collectors' 455 uA into CHG, so that the HG
 * mirror and the HG TIA's input sink carry only the rest.
-XMHS HGSUP PB VDD VDD sg13_hv_pmos w=270u l=1u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
+XMHS HGSUP PBH VDD VDD sg13_hv_pmos w=270u l=1u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
+* Filter its gate off PB. CHG swings with the signal, and through the gate-drain
+* capacitance it moved PB under the fe_cfa tail and raised the input impedance.
+XRPH PB PBH VSS rppd w=0.5u l=100u b=0
+XCPH VDD PBH cap_cmim w=36.5u l=36.5u
 
 * Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
 * per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal
@@ -77,5 +81,6 @@ XCW14 TAIL VSS cparasitic c=19f
 XCW16 PD VSS cparasitic c=17f
 XCW17 DUMMY VSS cparasitic c=14f
 XCW18 HGSUP VSS cparasitic c=55f
+XCW19 PBH VSS cparasitic c=40f
 
 .ends fe_bias

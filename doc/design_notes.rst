@@ -259,6 +259,70 @@ Division ratio spread
    and an area ratio spread of 4.4%. The rest came from the HG mirror pair,
    which is now 0.6u long (see "HG gain spread by the kit's length draw").
 
+Wire loads from the extraction
+------------------------------
+
+The first wire loads of the schematic leaves were guesses of 5 to 30 fF a
+net, and the extraction of the drawn leaves gave 0.9 to 17 times those
+guesses on the same nets (median 4.5). One rule fits the extracted nets of
+fe_cb, fe_cfa and both mirrors within about 40%, except the nets that run
+through the npn array: 10 fF a net, 0.15 fF per um of attached source and
+drain width, 0.1 fF per um of attached gate width, 3 fF per npn terminal,
+and 10 fF more on a net that crosses a common-centroid pair. The schematic
+leaves (fe_bias, fe_lf, fe_tia_hg, fe_tia_lg, fe_tia_fb) carry loads from
+this rule, and no load was lowered below its old value. The table gives the
+extracted nets that set the rule, as the sum of every extracted capacitance
+on the net.
+
+=====================  ==========================================  =========  ==========  =========
+Extracted net          Attached devices                            Old guess  Extracted   Rule
+=====================  ==========================================  =========  ==========  =========
+fe_mirror_hg sin       200u drain, 200u source                     15 fF      71 fF       70 fF
+fe_mirror_lg sin       480u drain, 400u source                     10 fF      164 fF      142 fF
+fe_cfa S               400u, 70u and 400u sources, cap_cmim        30 fF      166 fF      140 fF
+fe_cb CHG              1600u of cascode drains                     20 fF      249 fF      250 fF
+fe_cb VCAS             1760u of cascode gates                      30 fF      182 fF      186 fF
+fe_mirror_hg VCLAMP    1000u of clamp gates                        20 fF      126 fF      110 fF
+fe_mirror_hg vcp       400u of cascode gates                       20 fF      59 fF       50 fF
+fe_mirror_lg vcp       800u of cascode gates                       20 fF      99 fF       90 fF
+fe_cfa IN              400u gate (port)                            20 fF      46 fF       50 fF
+fe_cfa CTRL            400u gate (port)                            10 fF      46 fF       50 fF
+fe_mirror_hg OHG       200u drain (port)                           30 fF      35 fF       40 fF
+fe_mirror_lg OLG       400u drain (port)                           30 fF      62 fF       70 fF
+fe_cfa gl              10u drain, 70u gate, four npn emitters      10 fF      17 fF       30 fF
+fe_cfa n1s             50u source, rppd head                       none       19 fF       18 fF
+fe_cfa ks              50u source, rppd head                       10 fF      9 fF        18 fF
+fe_cb COLHG            80 npn collectors, 1600u of sources         30 fF      501 fF      490 fF
+fe_mirror_lg CLG       400u drain, 960u of gates                   30 fF      420 fF      166 fF
+=====================  ==========================================  =========  ==========  =========
+
+The nets that matter most for the TIA margins changed as follows (fF).
+
+=======================  ====================  ====================
+Net                      fe_tia_hg old, new    fe_tia_lg old, new
+=======================  ====================  ====================
+TIN                      20, 25                20, 25
+TOUT                     30, 40                30, 35
+x (first-stage output)   10, 23                10, 24
+pa (mirror load gate)    10, 24                10, 25
+tail                     5, 36                 5, 34
+y (npn bases)            10, 25                10, 19
+c4 (npn collectors)      10, 34                10, 34
+po (pull-up drain)       none, 64              none, 46
+=======================  ====================  ====================
+
+The wires between the leaves carry 0.12 fF per um over the lengths of the
+floorplan, a 2 um wide lower metal with its fringe and neighbours: IN 42 fF
+(350 um to fe_cfa, fe_lf and fe_bias), CHG 25 fF, CLG 10 fF, THG and TLG
+12 fF, DRV 15 fF, CTRL 18 fF, VCAS and VCLAMP 24 fF, NB and PB 72 fF each,
+and 20 fF on each output. They sit in sipm_fe_core until the assembled core
+is extracted.
+
+With these loads and no other change, pm_tia_lg fell from 51.2 to 43.7
+degrees and pm_tia_hg from 54.2 to 47.3 degrees at fast_hot_low. The other
+margins moved by a degree or less, and zin at slow_hot, VREF 0.3 V, went
+from 16.64 to 16.74 Ohm.
+
 Drawn core and extraction
 -------------------------
 

@@ -11,7 +11,12 @@ built: a reviewer who had only the specification and the plan with its list of
 changes worked cases through it, with short block simulations where a number
 needed one. R20 to R28 come from a reading of the first whole channel (its
 cells, testbenches, waveforms at every corner and a 9 mA operating point) and
-of the plan for the drawn core and the model.
+of the plan for the drawn core and the model. R29 to R46 come from a reading of
+the drawn core and the model (a clean-clone CI run, the layouts layer by
+layer, loop runs with scaled wire loads, the model against the transistors on
+single pulses) and of the plan for the discriminator, the drawing of the whole
+channel and the model's pulse shape. Where a finding's fix is not built yet,
+its run is named as planned, and signoff/pending lists the part.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +287,156 @@ of the plan for the drawn core and the model.
        share, and the LG mirror fault is aimed at it.
      - model at every corner (model_lg, model_lg_high, model_nonlin_agree,
        model_k_lg); fault lg_mirror_ratio_model
+   * - R29
+     - The TIAs carried wire loads of 20 to 30 fF on their ports and 5 to 10 fF
+       inside, while extraction gave the drawn leaves 0.9 to 17 times their
+       first estimates (median 4.5). With the TIA loads doubled pm_tia_lg fell
+       from 51.2 to 45.8 degrees at fast_hot_low, and at five times to 30.9.
+     - hides a failure
+     - Every schematic leaf carries loads from one rule fitted to the
+       extracted nets (design notes, "Wire loads from the extraction"), and
+       the TIA margins are closed on them. The TIAs are drawn later.
+     - loops at every corner (pm_tia_hg, pm_tia_lg, pm_tia_lg_peak); planned:
+       the same rows on the extracted channel
+   * - R30
+     - The wires between leaves (IN to fe_cb, fe_cfa and fe_lf, DRV to BASE,
+       CHG, CLG, THG and TLG) carried no capacitance, so the rows called
+       extracted left them out.
+     - hides a failure
+     - sipm_fe_core carries an estimated load on each wire between leaves,
+       0.12 fF per um over the floorplan's lengths, until the assembled core
+       is extracted.
+     - every testbench of the whole channel; planned: the assembled core's
+       extraction
+   * - R31
+     - The HG mirror's input row is not centred in its NWell (its diode-side
+       device sits 1.0 um from the well edge, its partner 4.5 um) and neither
+       row has end dummies. No simulation sees well-edge effects.
+     - costs margin, unseen
+     - Equal NWell margins and end dummies on both rows, with the margins
+       printed by the layout script.
+     - planned: make layout (fe_mirror_hg); mirror_hg_ratio
+   * - R32
+     - The HG mirror's VDD source strap is fed at one end, so the two sides'
+       source drops differ by 0.10 mV at 0.5 mA and 0.32 mV at 1.6 mA, about
+       0.07 to 0.3% of ratio. A capacitance-only extraction cannot see it.
+     - costs margin, unseen
+     - The strap is fed from both ends and the layout script prints the drop
+       difference.
+     - planned: make layout (fe_mirror_hg)
+   * - R33
+     - The fe_cb strap solver prints the emitter straps alone (-0.225 mOhm).
+       The 0.24 um base straps add +0.19 to +0.92 mOhm-equivalent at a beta of
+       500 to 100, of the other sign and up to four times larger.
+     - hides a failure
+     - The solver adds the base network at the slow_cold beta, or the base
+       straps are widened to about 1 um.
+     - planned: make layout (fe_cb)
+   * - R34
+     - The clamp fault's header said that the clamp never conducts. With its
+       gate on VCP it still conducts, once CHG has fallen a threshold under
+       VCP.
+     - minor
+     - The header says what the slip does.
+     - faults in CI (clamp_gate_on_cascode_bias)
+   * - R35
+     - The model matches the LG charge within 0.16% but not the pulse. At tt
+       its LG peak comes at 6 ns and 23 to 56% high where the transistors peak
+       at 10 to 20 ns, because the LG mirror's pole is left out and each TIA
+       is two equal real poles.
+     - hides a failure
+     - The LG mirror pole with a time constant that falls with current, each
+       TIA as a pole pair, and rows on the pulse shape.
+     - planned: model at every corner (shape rows)
+   * - R36
+     - The model's decks ran trap at the default reltol where the transistor
+       decks run gear at 1e-4. The pile-up record's worst isolated error
+       (0.344%) is numerical, and 0.060% with the same options.
+     - hides a failure
+     - The model decks take the transistor decks' options, and the records
+       state their numerical floor.
+     - planned: make linearity-long
+   * - R37
+     - The pile-up record tests the pulse statistics, since an ideal linear
+       channel gives nearly the same fractions. Its baseline shift holds by
+       construction because the model has no slow loop, and OUT_HG is not
+       recorded.
+     - hides a failure
+     - The slow loop in the model, OUT_HG in the record, and a plain statement
+       of what the fractions test.
+     - planned: make linearity-long
+   * - R38
+     - The fit keeps values that it did not fit or that sit on a bound: the
+       supply current, m_hg at its bound at every corner, vsw_lg past its sweep
+       at fast_cold, and the sensor's DC current counted twice.
+     - hides a failure
+     - The supply current is fitted, the fit fails on a bound or a residual
+       past a stated figure, and the sensor's DC current leaves the fitted
+       baselines.
+     - planned: model; pytest
+   * - R39
+     - The fit's tests miss its weak parts: no test of the input-impedance
+       fit, real poles only in the TIA case, no known pulse shape and no
+       sorting of isolated pulses.
+     - hides a failure
+     - Known-answer cases for each.
+     - planned: pytest
+   * - R40
+     - Before the model was built, the model testbench told the user to run a
+       make target that does not exist, and the README's tt column for the
+       mismatch rows gave the worst sample without saying so.
+     - minor
+     - The message names the real target, and the README says what the column
+       shows.
+     - read (model/fit.py, README)
+   * - R41
+     - A threshold hung on VR of the HG TIA would be wrong: OUT_HG rests 2 to
+       48 mV from VR over the corners, and VR has about 20 kOhm behind it, so
+       the DAC's current would move it. At tt codes 0 to 5 would leave DISC
+       high at rest.
+     - blocks a row
+     - The threshold hangs on a slow copy of OUT_HG's own rest level, held
+       while DISC is high, with a follower for the DAC's current.
+     - planned: disc_th (12 samples), disc_enable, disc_time
+   * - R42
+     - A walk of 3 ns and a 50 ns pair of 10x pulses contradict the HG
+       pulse. The channel alone walks 2.1 to 2.6 ns, and a 10x pulse stays
+       over the code-8 threshold for about 85 ns.
+     - blocks a row
+     - Walk of 4 ns or less, pairs at 120 ns (10x) and 50 ns (2x), and the
+       dead time in the datasheet.
+     - planned: disc_time
+   * - R43
+     - A hysteresis of a few mV chatters on the trailing edge, which crosses
+       the code-8 threshold at 1.1 mV/ns through about 3 mV rms of noise, and
+       a noiseless ramp cannot show it.
+     - hides a failure
+     - About 12 mV of hysteresis, and DISC edges counted over 40 or more
+       pulses with a seeded noise current sized from .noise.
+     - planned: disc_noise
+   * - R44
+     - The discriminator's power had no source. Halving fe_cfa saves
+       0.28 mA but takes pm_cf_peak to 44 degrees and zin to 19.7 Ohm, and the
+       IP with the discriminator would reach 10.7 mW.
+     - blocks a row
+     - The channel comes down from 2.94 to 2.55 mA or less at tt with every
+       row met. fe_bias now supplies most of the HG collectors' standing
+       current, so the HG mirror and the HG TIA's input sink carry only the
+       rest, and the TIAs give up current (design notes, "Power").
+     - power (power, power_room), loops and zin at every corner
+   * - R45
+     - A model row on the HG peak time at 9 mA cannot be met, because OUT_HG
+       clips near 0.1 V and sags to its minimum 57 to 68 ns after onset.
+     - blocks a row
+     - HG peak rows only where HG is linear (0.2 and 0.8 mA), and the clipped
+       pulses compared at their half-swing crossing times.
+     - planned: model
+   * - R46
+     - OUT_HG follows a 1 V AC source on VDD with more than unity gain near
+       100 MHz, so the DISC driver's edges on the same supply could make the
+       discriminator fire itself, while every testbench holds VDD ideal.
+     - hides a failure
+     - DVDD and DVSS for the DISC driver, the supplies through bond wires in
+       the discriminator's testbenches, and the channel's supply rejection
+       raised where the DISC edge shows.
+     - planned: disc_enable, disc_noise

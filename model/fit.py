@@ -309,7 +309,7 @@ def main(argv=None):
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
         return 1
     if not OSDI.exists():
-        print(f"error: {OSDI} is missing; run make model-build first")
+        print(f"error: {OSDI} is missing; run make build/model/sipm_fe.osdi (or make model) first")
         return 1
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     runner = Runner(arguments.folder, header, netlist, vdd)
