@@ -55,11 +55,21 @@ XMVK EMR SERVOG VSS VSS sg13_hv_nmos w=55u l=1u ng=11 as=16p ad=16p ps=61.4u pd=
 
 * Supply 300 uA of the HG collectors' 455 uA into CHG, so that the HG
 * mirror and the HG TIA's input sink carry only the rest.
-XMHS HGSUP PBH VDD VDD sg13_hv_pmos w=270u l=1u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
+XMHS HSC PBH VDD VDD sg13_hv_pmos w=270u l=1u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
 * Filter its gate off PB. CHG swings with the signal, and through the gate-drain
 * capacitance it moved PB under the fe_cfa tail and raised the input impedance.
 XRPH PB PBH VSS rppd w=0.5u l=100u b=0
 XCPH VDD PBH cap_cmim w=36.5u l=36.5u
+
+* Cascode the source. Uncascoded, the 0.6 V fall of CHG on the largest
+* pulse moved its current by up to 150 uA through its drain conductance and
+* gate charge, and OUT_HG took microseconds to return to rest.
+XMHC HGSUP VCH HSC VDD sg13_hv_pmos w=270u l=0.5u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
+
+* cascode gate, a long diode at 5 uA about 0.4 V under PBH
+XMHB VCH VCH VDD VDD sg13_hv_pmos w=2u l=6u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMHN VCH NB VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 as=0.73p ad=0.73p ps=5.58u pd=5.58u
+XCVH VDD VCH cap_cmim w=20u l=20u
 
 * Wire loads, from the extraction of the drawn leaves: 10 fF a net, 0.15 fF
 * per um of attached diffusion, 0.1 fF per um of gate, 3 fF per npn terminal
@@ -82,5 +92,7 @@ XCW16 PD VSS cparasitic c=17f
 XCW17 DUMMY VSS cparasitic c=14f
 XCW18 HGSUP VSS cparasitic c=55f
 XCW19 PBH VSS cparasitic c=40f
+XCW20 HSC VSS cparasitic c=91f
+XCW21 VCH VSS cparasitic c=37f
 
 .ends fe_bias

@@ -37,11 +37,11 @@ Xrbl c4 VSS VSS rppd w=1u l=300u b=0
 Xcc TOUT cz cap_cmim w=12.9u l=12.9u
 Xrz cz x VSS rppd w=1u l=4u b=0
 
-* quiescent input sink, 15.5 NB units, cascoded on vc4; fe_bias supplies
-* the other 300 uA of the HG collector current at CHG
+* Quiescent input sink, 14 NB units, cascoded on vc4. The HG collectors
+* carry about 445 uA and fe_bias supplies about 300 uA of it at CHG, so the
+* mirror rests near 140 uA and Rf carries only a few uA.
 Xmci TIN vc4 si VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=9p ad=9p ps=61.8u pd=61.8u
-Xmsia si NB VSS VSS sg13_hv_nmos w=75u l=1u ng=15 as=22.5p ad=22.5p ps=159u pd=159u
-Xmsib si NB VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u
+Xmsi si NB VSS VSS sg13_hv_nmos w=70u l=1u ng=14 as=21p ad=21p ps=148.4u pd=148.4u
 
 * reference divider, two Vgs plus a share of VDD for TIN near 2.2 V, at 10 uA
 Xr1 VDD VR VSS rppd w=1u l=400u b=0
