@@ -16,6 +16,8 @@ from analysis import charge, rawfile, response
 CLAMP_MIN_UA = 10.0
 # settling band of the input node after power-up
 SETTLE_BAND_V = 0.020
+# time after the largest pulse's onset at which OUT_HG's return is read
+RECOVERY_S = 400e-9
 
 
 class FigureError(ValueError):
@@ -71,6 +73,19 @@ def shift(folder, first, period, count, **_):
     vce = collector_swing(data)
     report("vce_min_v", vce.min(), "V")
     report("vce_max_v", vce.max(), "V")
+
+    # rest levels before the first pulse, and OUT_HG's return after the last
+    for name, output in (("rest_hg_v", data["v(out_hg)"]), ("rest_lg_v", data["v(out_lg)"])):
+        report(name, charge.baseline(time, output, starts[0] - charge.BEFORE), "V")
+    report("hg_recovery_mv", 1e3 * recovery(time, data["v(out_hg)"], starts[-1]), "mV")
+
+
+def recovery(time, output, onset):
+    """Output RECOVERY_S after a pulse's onset, less its rest level before the pulse."""
+    if onset + RECOVERY_S > time[-1]:
+        raise FigureError(f"the run ends at {time[-1]:.4g} s, before {RECOVERY_S:g} s after the pulse at {onset:.4g} s")
+    rest = charge.baseline(time, output, onset - charge.BEFORE)
+    return float(np.interp(onset + RECOVERY_S, time, output)) - rest
 
 
 def collector_swing(data):

@@ -16,7 +16,11 @@ the drawn core and the model (a clean-clone CI run, the layouts layer by
 layer, loop runs with scaled wire loads, the model against the transistors on
 single pulses) and of the plan for the discriminator, the drawing of the whole
 channel and the model's pulse shape. Where a finding's fix is not built yet,
-its run is named as planned, and signoff/pending lists the part.
+its run is named as planned, and signoff/pending lists the part. R47 to R49
+come from a review of the change that makes room for the discriminator (the
+HG standing current supplied at CHG, the scaled wire loads and the TIA
+currents): a reviewer who had only the specification and the changed plan
+worked cases through it with runs of the whole channel.
 
 .. list-table::
    :header-rows: 1
@@ -440,3 +444,34 @@ its run is named as planned, and signoff/pending lists the part.
        the discriminator's testbenches, and the channel's supply rejection
        raised where the DISC edge shows.
      - planned: disc_enable, disc_noise
+   * - R47
+     - With the HG supply and the scaled wire loads in and the TIAs not yet
+       re-closed, power_room read 8.63 mW against 8.4 mW at tt and pm_tia_lg
+       43.7 degrees at fast_hot_low, and the LG TIA still had to give up
+       0.13 mA while winning back margin.
+     - blocks a row
+     - Both TIAs re-closed on the scaled loads in the same change, each checked
+       at fast_hot_low at rest and at the 9 mA peak (design notes, "Power").
+     - power (power, power_room); loops at every corner (pm_tia_lg,
+       pm_tia_lg_peak, pm_tia_hg)
+   * - R48
+     - The HG collectors carry about 445 uA, not 455, and the supply source
+       gives 294 to 319 uA over the corners, so the mirror rested at 125 to
+       150 uA against a fixed 155 uA sink. Rf then carried 5 to 30 uA and
+       OUT_HG rested up to 40 mV higher than before (2.36 V at fast_cold).
+     - costs margin
+     - The sink is 14 NB units, the mirror's rest current at tt, and the rest
+       levels of both outputs are rows held within 2.1 to 2.4 V.
+     - shift at every corner (rest_hg, rest_lg)
+   * - R49
+     - Uncascoded, the supply source saw CHG fall by 0.6 V on the 9 mA pulse.
+       Its drain conductance and its gate charge into the filtered PB copy
+       moved its current by 24 uA at tt and about 150 uA at slow_cold and
+       fast_cold, and OUT_HG sat 1.7 mV under rest 400 ns after the pulse
+       against the discriminator's 0.2 mV budget.
+     - costs margin
+     - The source is cascoded from a long PMOS diode, so the CHG swing never
+       reaches its gate. OUT_HG is back within 0.25 mV at 400 ns at every
+       corner and VREF setting run.
+     - shift (hg_recovery_mv, printed); planned: disc_time
+       (after_peak_shift_ns)

@@ -62,8 +62,11 @@ def test_lin_garbled_raw_fails(tmp_path, capsys):
 def shift_raw(folder, clamp_peak):
     time = np.arange(0, 6.8e-6, 0.25e-9)
     onsets = [2e-6, 4e-6, 6e-6]
-    current, low = pulse_train(time, onsets, [0.5e-3, 3e-3, 9e-3], [145, 146.45, 143.55])
-    _, high = pulse_train(time, onsets, [0.5e-3, 3e-3, 9e-3], [1450, 1450, 1450])
+    current, low = pulse_train(time, onsets, [0.5e-3, 3e-3, 9e-3], [145, 146.45, 143.55], baseline=2.25)
+    _, high = pulse_train(time, onsets, [0.5e-3, 3e-3, 9e-3], [1450, 1450, 1450], baseline=2.3)
+
+    # OUT_HG holds 1.5 mV under rest once the largest pulse has peaked
+    high -= 1.5e-3 * (time > onsets[-1] + 100e-9)
     clamp = np.zeros_like(time)
     for onset in onsets[1:]:
         clamp += clamp_peak * np.exp(-np.clip(time - onset - 5e-9, 0, None) / DECAY) * (time > onset)
@@ -83,6 +86,12 @@ def test_shift_figures(tmp_path, capsys):
     assert found["division_ratio"] == pytest.approx(10, rel=1e-3)
     assert found["vce_min_v"] == pytest.approx(0.7, abs=2e-3)
     assert found["vce_max_v"] == pytest.approx(0.95, abs=1e-6)
+    assert found["rest_hg_v"] == pytest.approx(2.3, abs=1e-6)
+    assert found["rest_lg_v"] == pytest.approx(2.25, abs=1e-6)
+
+    # the 9 mA pulse's own tail adds 14.91 V e^(-400/36) = 0.22 mV under rest at 400 ns
+    tail = 1450 * 9e-3 / 0.877606 * (36e-9 - 1e-9) / (36e-9 - 5e-9) * (np.exp(-400 / 36) - np.exp(-400 / 5))
+    assert found["hg_recovery_mv"] == pytest.approx(-1.5 - 1e3 * tail, abs=0.01)
 
 
 def test_shift_without_clamp_current_reports_no_shift(tmp_path, capsys):
