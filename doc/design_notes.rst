@@ -201,6 +201,17 @@ HG margin at fast, hot and low supply
    gives 52.6 degrees there and 60 degrees or more at the four corners, at
    the cost of 9 MHz of HG bandwidth at slow_hot.
 
+HG margin lost to the wire loads
+   With the scaled wire loads the HG loop fell from 54.2 to 48.4 degrees at
+   fast_hot_low. Taking the load back off x, y or pa alone returned 2 to 2.7
+   degrees each, and every other node 0.8 degrees or less. At y the
+   follower (0.47 mS at 40 uA) now drives 25 fF of wire beside about 10 fF
+   of npn bases, so the output pole inside the Miller loop fell, while the
+   3-square Rz still put the zero near 1.05 GHz, above that pole. Rz is now
+   4 squares (zero near 0.75 GHz), and the pair tail is 150 uA instead of
+   200 uA, which lowers the crossover. The margin is 55.0 degrees at
+   fast_hot_low, at a cost of about 5 MHz of HG bandwidth at every corner.
+
 Whole channel
 -------------
 
@@ -322,6 +333,38 @@ With these loads and no other change, pm_tia_lg fell from 51.2 to 43.7
 degrees and pm_tia_hg from 54.2 to 47.3 degrees at fast_hot_low. The other
 margins moved by a degree or less, and zin at slow_hot, VREF 0.3 V, went
 from 16.64 to 16.74 Ohm.
+
+Power
+-----
+
+The HG collectors carry 10/11 of the IN sink's 500 uA. All of it used to
+flow through the HG mirror's input device, was copied into THG, and was
+removed again by a 455 uA sink at the HG TIA's input, so 0.91 mA served a
+signal path that needs only the mirror's transconductance. fe_bias now
+supplies about 300 uA of it at CHG through the port HGSUP, the mirror rests
+near 140 uA a side, and the HG TIA's sink is 14 NB units.
+
+PB moved under fe_cfa
+   With the supply source's gate on PB, zin at slow_hot, VREF 0.3 V, rose
+   from 16.7 to 19.2 Ohm. CHG swings with the signal, and the source's
+   gate-drain capacitance moved PB, which sets the fe_cfa tail. The source's
+   gate now sits on a copy of PB filtered by 50 kOhm and 2 pF, and zin is
+   17.2 Ohm there.
+
+OUT_HG slow to return
+   Uncascoded, the source saw CHG fall by 0.6 V on the 9 mA pulse. Its
+   drain conductance and the charge its gate took from the filtered PB
+   copy moved its current by 24 uA at tt and about 150 uA at slow_cold and
+   fast_cold, and OUT_HG sat 1.7 mV under rest 400 ns after the pulse. A
+   cascode from a long PMOS diode at 5 uA now keeps CHG off the source, and
+   OUT_HG is back within 0.25 mV at 400 ns.
+
+HG mirror rest current
+   The sink was first sized for 155 uA, but the HG collectors carry about
+   445 uA (alpha and the split) and the source gives 294 to 319 uA over the
+   corners, so Rf carried 5 to 30 uA and OUT_HG rested up to 40 mV higher.
+   The sink is 14 units (140 uA), and the rest levels of both outputs are
+   rows held within 2.1 to 2.4 V.
 
 Drawn core and extraction
 -------------------------
