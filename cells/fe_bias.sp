@@ -66,8 +66,10 @@ XCPH VDD PBH cap_cmim w=36.5u l=36.5u
 * gate charge, and OUT_HG took microseconds to return to rest.
 XMHC HGSUP VCH HSC VDD sg13_hv_pmos w=270u l=0.5u ng=27 as=78.3p ad=78.3p ps=286u pd=286u
 
-* cascode gate, a long diode at 5 uA about 0.4 V under PBH
-XMHB VCH VCH VDD VDD sg13_hv_pmos w=2u l=6u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Cascode gate, a diode at 5 uA. It leaves 0.27 V or more to the cascode and
+* 0.32 V or more to the source at rest. With less, the cascode sat in triode
+* and its gate capacitance loaded CHG.
+XMHB VCH VCH VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMHN VCH NB VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 as=0.73p ad=0.73p ps=5.58u pd=5.58u
 XCVH VDD VCH cap_cmim w=20u l=20u
 
