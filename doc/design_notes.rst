@@ -269,6 +269,9 @@ Division ratio spread
    3.5% for independent draws. Over 60 seeds the same netlist gives 4.3%
    and an area ratio spread of 4.4%. The rest came from the HG mirror pair,
    which is now 0.6u long (see "HG gain spread by the kit's length draw").
+   The HG supply in fe_bias later added devices ahead of fe_cb in the
+   netlist, so seeds 1 to 12 now draw other npn areas, and the division
+   ratio spreads by 5.0% over them.
 
 Wire loads from the extraction
 ------------------------------
@@ -337,12 +340,37 @@ from 16.64 to 16.74 Ohm.
 Power
 -----
 
+The channel drew 2.94 mA (9.70 mW) at tt, which left the discriminator no
+room under the specification's 10 mW. It now draws 2.49 mA (8.21 mW). The
+table gives each leaf's supply current at tt, read through a 0 V source in
+the VDD of each leaf in a copy of the power testbench, on the schematic
+leaves and the extracted drawn leaves.
+
+==============  ========  ========  ==================================================
+Leaf            Before    After     Where the current went
+==============  ========  ========  ==================================================
+fe_mirror_hg    0.910 mA  0.308 mA  rest current supplied at CHG by fe_bias instead
+fe_bias         0.270 mA  0.559 mA  the 300 uA HG supply and its 5 uA cascode bias in,
+                                    15 uA out of the clamp-level replica
+fe_tia_hg       0.617 mA  0.548 mA  tail 200 to 150 uA, divider and gate branches halved
+fe_tia_lg       0.429 mA  0.359 mA  tail 140 to 105 uA, pull-up 210 to 194 uA, divider
+                                    and gate branches halved, 75 uA more through Rf
+fe_cfa          0.577 mA  0.577 mA  unchanged
+fe_mirror_lg    0.111 mA  0.111 mA  unchanged
+fe_lf           0.006 mA  0.006 mA  unchanged
+IBIAS           0.020 mA  0.020 mA  the bench current
+Total           2.939 mA  2.487 mA  9.70 to 8.21 mW
+==============  ========  ========  ==================================================
+
 The HG collectors carry 10/11 of the IN sink's 500 uA. All of it used to
 flow through the HG mirror's input device, was copied into THG, and was
 removed again by a 455 uA sink at the HG TIA's input, so 0.91 mA served a
 signal path that needs only the mirror's transconductance. fe_bias now
 supplies about 300 uA of it at CHG through the port HGSUP, the mirror rests
-near 140 uA a side, and the HG TIA's sink is 14 NB units.
+near 140 uA a side, and the HG TIA's sink is 14 NB units. The lower mirror
+current lowered the HG noise (2.28 to about 1.6 uA at fast_hot_low) and cost
+HG bandwidth (fast_slowpassives 139 to 129 MHz). fe_cfa was left alone,
+because halving it takes pm_cf_peak under 45 degrees and zin to 19.7 Ohm.
 
 PB moved under fe_cfa
    With the supply source's gate on PB, zin at slow_hot, VREF 0.3 V, rose
@@ -356,8 +384,50 @@ OUT_HG slow to return
    drain conductance and the charge its gate took from the filtered PB
    copy moved its current by 24 uA at tt and about 150 uA at slow_cold and
    fast_cold, and OUT_HG sat 1.7 mV under rest 400 ns after the pulse. A
-   cascode from a long PMOS diode at 5 uA now keeps CHG off the source, and
-   OUT_HG is back within 0.25 mV at 400 ns.
+   cascode biased from a PMOS diode at 5 uA now keeps CHG off the source.
+   400 ns after the 9 mA pulse OUT_HG is now between 0.13 mV under and
+   0.65 mV over rest over the six corners and three VREF settings (worst at
+   fast_slowpassives, from the HG TIA's own tail), against the 0.2 mV that
+   the discriminator's budget assumed. Over the 10x pulse's slope at the
+   code-8 threshold (about 130 mV/ns) 0.65 mV moves the edge by 5 ps.
+
+HG supply cascode in triode
+   The first cascode gate, a 2u/6u diode at 5 uA, sat so low that the
+   cascode had only 0.09 V of Vsd at tt. In triode it passed CHG's swing to
+   its own gate capacitance (about 0.3 pF), which cost 1 dB at 100 MHz and
+   took hg_bw at fast_slowpassives from 131 to 107 MHz. The diode is now
+   2u/2u, which leaves 0.27 V or more to the cascode and 0.32 V or more to
+   the source at rest over the six corners.
+
+LG charge lost in the LG mirror at slow_hot
+   With the LG TIA at 0.29 mA (tail 80 uA, pull-up 130 uA) its loop had
+   margin again, but lg_shift at slow_hot rose to 0.63% (0.975% in the
+   worst mismatch sample). On the 9 mA rise TIN overshot its rest level by
+   about 0.45 V, since the first stage slews at tail current over Cc, and at
+   3.0 V that pushed the LG mirror's output cascode into triode. The input
+   sink is now 12 NB units, so 75 uA flows through Rf and TIN rests about
+   0.12 V under OUT_LG, with VR lowered by as much so that OUT_LG keeps its
+   level. The tail is 105 uA and the pull-up 194 uA, with Cc 0.27 pF and Rz
+   18.5 squares. lg_shift at slow_hot is 0.25%. Note that pm_tia_lg_peak at
+   slow_cold falls steeply with Rz past 18.5 squares (45.8 degrees at 19).
+
+LG margin lost to the wire loads
+   With the scaled loads pm_tia_lg fell to 43.7 degrees at fast_hot_low.
+   Putting each load back to its old value in turn showed x as the largest
+   cost (2.9 degrees), then y, pa and tail. The first-stage load devices are
+   now 5u instead of 10u, so x carries less device capacitance, and the
+   follower is 5u/0.8u, which also lifts x at fast and hot corners where the
+   reference device had been near triode and the first stage's gain had
+   fallen to 22. The margin is 48 degrees at fast_hot_low and 49 degrees at
+   fast_cold.
+
+Output rest levels at fast, hot and low supply
+   Both TIA references are two NMOS diodes plus a share of VDD, so they fall
+   with fast transistors and heat. At ff, 3.0 V, 85 C OUT_HG rests at 2.04 V
+   and OUT_LG at 2.05 V (the LG output already rested at 2.05 V before these
+   changes), while the other corners give 2.16 to 2.32 V. The spread of
+   0.28 V would fit a 0.3 V window only if centred within 15 mV, so the
+   rest-level rows hold 2.0 to 2.4 V, and the README states the range.
 
 HG mirror rest current
    The sink was first sized for 155 uA, but the HG collectors carry about

@@ -470,8 +470,9 @@ worked cases through it with runs of the whole channel.
        fast_cold, and OUT_HG sat 1.7 mV under rest 400 ns after the pulse
        against the discriminator's 0.2 mV budget.
      - costs margin
-     - The source is cascoded from a long PMOS diode, so the CHG swing never
-       reaches its gate. OUT_HG is back within 0.25 mV at 400 ns at every
-       corner and VREF setting run.
+     - The source is cascoded, so the CHG swing never reaches its gate.
+       400 ns after the pulse OUT_HG sits 0.13 mV under to 0.65 mV over rest
+       over the six corners and three VREF settings, which moves the edge of
+       a 10x pulse by 5 ps or less.
      - shift (hg_recovery_mv, printed); planned: disc_time
        (after_peak_shift_ns)

@@ -13,7 +13,8 @@ The SiPM cathode hangs on IN. An npn13G2 super common-base stage supplies the se
            80 x npn13G2 ---------- bases on BASE ----------    8 x npn13G2
                   emitters on IN <-- pad <-- SiPM cathode (40 pF)
    fe_cfa: senses IN at a PMOS gate, drives BASE      fe_lf: VREF against IN, sets fe_cfa through CTRL
-   fe_bias: IBIAS to NB and PB, VCAS servoed on IN, VCLAMP from a replica of the HG mirror at clamp onset
+   fe_bias: IBIAS to NB and PB, VCAS servoed on IN, VCLAMP from a replica of the HG mirror at clamp onset,
+           most of the HG standing current into CHG (HGSUP)
 ```
 
 ## Ports
@@ -24,60 +25,64 @@ The SiPM cathode hangs on IN. An npn13G2 super common-base stage supplies the se
 | IN | analog in | VREF | SiPM cathode; the signal current flows out of the pin, 50 uA to 9 mA peak |
 | VREF | analog in | 0.3 to 0.8 V | input-node setting; drives MOS gates only |
 | IBIAS | current in | 20 uA | bench current pushed into the pin; the only reference |
-| OUT_HG, OUT_LG | analog out | baseline 2.1 to 2.4 V, 1.5 V swing down | each loaded by 2 pF |
+| OUT_HG, OUT_LG | analog out | baseline 2.04 to 2.32 V over the corners, 1.5 V swing down | each loaded by 2 pF |
 
 The channel has no trim. Offsets and gains are untrimmed.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/frontend.toml` that the [datasheet](doc/datasheet.md) names, run as CI runs it, over its six corners: the specification's tt, slow_cold, slow_hot and fast_cold, and two crossings of the ranges that are kept as corners (below). The worst corner is named. The column "From" says what was simulated. "Extracted core" is the whole channel with the four drawn leaves (fe_cb, fe_cfa, fe_mirror_hg, fe_mirror_lg) taken from their extracted layout and fe_bias, fe_lf and the TIAs as schematics with estimated wire loads. signoff itself prints "on the schematic" for these rows, because some leaves are still schematics. "Model" is the Verilog-A model against the same extracted core. The full table, with min, typical and max, is in the [datasheet](doc/datasheet.md).
+Every figure below comes from the `signoff run signoff/frontend.toml` that the [datasheet](doc/datasheet.md) names, run as CI runs it, over its six corners: the specification's tt, slow_cold, slow_hot and fast_cold, and two crossings of the ranges that are kept as corners (below). The worst corner is named. The column "From" says what was simulated. "Extracted core" is the whole channel with the four drawn leaves (fe_cb, fe_cfa, fe_mirror_hg, fe_mirror_lg) taken from their extracted layout, fe_bias, fe_lf and the TIAs as schematics with wire loads from a rule fitted to that extraction, and estimated loads on the wires between the leaves (see "Wire loads from the extraction" in `doc/design_notes.rst`). signoff itself prints "on the schematic" for these rows, because some leaves are still schematics. "Model" is the Verilog-A model against the same extracted core. For the mismatch rows the tt column gives the worst sample. The full table, with min, typical and max, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | tt | Worst | Worst corner | From |
 |---|---|---|---|---|---|
-| zin (all VREF) | 20 Ohm max | 12.6 Ohm | 16.6 Ohm | slow_hot, VREF 0.3 V | extracted core |
-| hg_bw | 100 MHz min | 201 MHz | 168 MHz | slow_hot | extracted core |
-| lg_nonlin | 1.5% max | 0.042% | 0.104% | fast_slowpassives | extracted core |
-| lg_nonlin_mc, 8 samples | 1.5% max | 0.108% | 0.108% | tt | extracted core |
-| lg_shift | 1% max | 0.056% | 0.204% | fast_slowpassives | extracted core |
-| lg_shift_mc, 12 samples | 1% max | 0.197% | 0.197% | tt | extracted core |
-| pm_cf | 45 deg min | 53.0 deg | 50.3 deg | slow_cold | extracted core |
-| pm_tia_hg | 45 deg min | 62.8 deg | 54.2 deg | fast_hot_low | extracted core |
-| pm_tia_lg | 45 deg min | 59.8 deg | 51.2 deg | fast_hot_low | extracted core |
+| zin (all VREF) | 20 Ohm max | 13.1 Ohm | 17.4 Ohm | slow_hot, VREF 0.3 V | extracted core |
+| hg_bw | 100 MHz min | 161 MHz | 129 MHz | fast_slowpassives | extracted core |
+| lg_nonlin | 1.5% max | 0.087% | 0.162% | slow_cold | extracted core |
+| lg_nonlin_mc, 8 samples | 1.5% max | 0.153% (worst sample) | 0.153% | tt | extracted core |
+| lg_shift | 1% max | 0.112% | 0.270% | slow_cold | extracted core |
+| lg_shift_mc, 12 samples | 1% max | 0.219% (worst sample) | 0.219% | tt | extracted core |
+| pm_cf | 45 deg min | 54.9 deg | 52.3 deg | slow_cold | extracted core |
+| pm_tia_hg | 45 deg min | 64.7 deg | 56.4 deg | fast_hot_low | extracted core |
+| pm_tia_lg | 45 deg min | 54.3 deg | 48.1 deg | fast_hot_low | extracted core |
 | pm_lf | 45 deg min | 90.2 deg | 90.1 deg | fast_hot_low | extracted core |
-| noise (estimate from .noise) | 3 uA max | 2.08 uA | 2.28 uA | fast_hot_low | extracted core |
-| power, tt only | 10 mW max | 9.70 mW | | | extracted core |
+| noise (estimate from .noise) | 3 uA max | 1.50 uA | 1.58 uA | fast_cold | extracted core |
+| power, tt only | 10 mW max | 8.21 mW | | | extracted core |
 | lg_rt_tt, tt only | 120 to 180 Ohm | 144.9 Ohm | | | extracted core |
-| division_ratio | 9 to 11 | 9.98 | 9.95 | slow_hot | extracted core |
+| division_ratio | 9 to 11 | 9.99 | 9.94 | fast_slowpassives | extracted core |
 | startup_err | 20 mV max | 0.7 mV | 2.2 mV | fast_slowpassives | extracted core |
-| startup_time | 20 us max | 2.1 us | 2.9 us | slow_hot | extracted core |
-| model_lg | 2% max | 0.13% | 0.16% | fast_hot_low | model |
-| pm_cf_stretch (stretch) | 60 deg min | 53.0 deg | 50.3 deg | slow_cold, unmet | extracted core |
-| cable_overshoot (stretch) | 10% max | 70% | 74% | fast_cold, unmet | extracted core |
-| division_ratio_spread (stretch) | 5% max | 6.3% | 6.3% | tt, unmet | extracted core |
+| startup_time | 20 us max | 2.1 us | 3.1 us | slow_hot | extracted core |
+| model_lg | 2% max | 0.14% | 0.15% | fast_hot_low | model |
+| pm_cf_stretch (stretch) | 60 deg min | 54.9 deg | 52.3 deg | slow_cold, unmet | extracted core |
+| cable_overshoot (stretch) | 10% max | 69% | 73% | fast_cold, unmet | extracted core |
+| division_ratio_spread (stretch) | 5% max | 5.01% | 5.01% | tt, unmet | extracted core |
 
 The project adds rows of its own, all met:
 
 | Row | Limit | Worst | Worst corner |
 |---|---|---|---|
-| vce_min, vce_max (split npns over the shift pulses) | 0.4 to 1.5 V | 0.46 V, 0.84 V | slow_hot, fast_cold |
+| power_room (the channel alone, tt) | 8.4 mW max | 8.21 mW | tt |
+| rest_hg, rest_lg (output rest levels) | 2.0 to 2.4 V | 2.04 V, 2.05 V | fast_hot_low |
+| vce_min, vce_max (split npns over the shift pulses) | 0.4 to 1.5 V | 0.45 V, 0.84 V | fast_hot_low, fast_cold |
 | vce_max_startup (supply ramp, VREF 0.55 and 0.8 V) | 1.5 V max | 0.84 V | fast_cold |
-| pm_cf_cable (fast loop behind 100 nH of cable) | 45 deg min | 53.0 deg | fast_cold |
-| pm_cf_peak (fast loop with 9 mA drawn from IN) | 45 deg min | 46.8 deg | slow_cold |
-| pm_tia_lg_peak (LG loop with 9 mA drawn from IN) | 45 deg min | 72.4 deg | fast_hot_low |
-| pm_vcas (VCAS servo) | 45 deg min | 108 deg | fast_cold |
-| lg_nonlin_vref, lg_shift_vref (VREF 0.3 and 0.8 V) | 1.5%, 1% max | 0.117%, 0.205% | fast_slowpassives |
-| lg_nonlin_mc_hot, lg_shift_mc_hot (mismatch at slow_hot) | 1.5%, 1% max | 0.120%, 0.165% | slow_hot |
-| model_lg_high (model at 10.5 and 12 mA) | 2% max | 1.03% | fast_slowpassives |
-| model_nonlin_agree (model against transistors) | 0.05 points max | 0.027 points | fast_slowpassives |
+| pm_cf_cable (fast loop behind 100 nH of cable) | 45 deg min | 54.1 deg | fast_cold |
+| pm_cf_peak (fast loop with 9 mA drawn from IN) | 45 deg min | 47.8 deg | slow_cold |
+| pm_tia_lg_peak (LG loop with 9 mA drawn from IN) | 45 deg min | 53.9 deg | slow_cold |
+| pm_vcas (VCAS servo) | 45 deg min | 106 deg | fast_cold |
+| lg_nonlin_vref, lg_shift_vref (VREF 0.3 and 0.8 V) | 1.5%, 1% max | 0.169%, 0.310% | slow_cold, VREF 0.8 V |
+| lg_nonlin_mc_hot, lg_shift_mc_hot (mismatch at slow_hot) | 1.5%, 1% max | 0.255%, 0.473% | slow_hot |
+| model_lg_high (model at 10.5 and 12 mA) | 2% max | 0.43% | slow_hot |
+| model_nonlin_agree (model against transistors) | 0.05 points max | 0.039 points | fast_hot_low |
 | model_k_lg (fitted LG share) | 0.085 to 0.097 | 0.0906 to 0.0909 | |
+
+The channel draws 2.49 mA at tt (8.21 mW), down from 2.94 mA, so that the timing discriminator's 0.25 mA fits under the specification's 10 mW. fe_bias supplies about 300 uA of the HG collectors' standing current at CHG, so the HG mirror and the HG TIA's input sink carry only the rest. The per-leaf currents are in "Power" in `doc/design_notes.rst`. The shift testbench also prints OUT_HG's distance from rest 400 ns after the 9 mA pulse (hg_recovery_mv, -0.13 to +0.65 mV), which the discriminator will need.
 
 Each drawn leaf also has a configuration of kind analog with one row on its extracted layout, run beside DRC and LVS (every corner, all met):
 
 | Configuration | Row | Limit | Worst |
 |---|---|---|---|
-| signoff/fe_cb.toml | LG share at 100 MHz against DC (cb_share_100mhz) | 1% max | 0.12% (slow_hot) |
+| signoff/fe_cb.toml | LG share at 100 MHz against DC (cb_share_100mhz) | 1% max | 0.071% (slow_hot) |
 | signoff/fe_cfa.toml | input-stage Zin from DC to 50 MHz (cfa_zin) | 20 Ohm max | 15.3 Ohm (slow_hot) |
-| signoff/fe_mirror_hg.toml | HG mirror signal ratio at 0.5 mA (mirror_hg_ratio) | 0.99 to 1.01 | 0.995 (slow_hot) |
+| signoff/fe_mirror_hg.toml | HG mirror signal ratio at 0.5 mA (mirror_hg_ratio) | 0.99 to 1.01 | 0.998 (slow_hot) |
 | signoff/fe_mirror_lg.toml | LG mirror ratio change, 50 uA to 0.86 mA (mirror_lg_ratio_change) | 0.2% max | 0.055% (slow_hot) |
 
 Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`, from the extracted core).
