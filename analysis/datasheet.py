@@ -608,7 +608,8 @@ The sensor current leaves IN through the emitters of an npn13G2 common-base stag
 
   fe_cfa:  senses IN at a PMOS gate and drives BASE
   fe_lf:   compares VREF with IN and sets fe_cfa through CTRL
-  fe_bias: IBIAS to NB and PB, VCAS servoed on IN, VCLAMP referred to VDD
+  fe_bias: IBIAS to NB and PB, VCAS servoed on IN, VCLAMP referred to VDD,
+           most of the HG standing current into CHG
 ```
 
 ## Pins
@@ -620,7 +621,7 @@ The sensor current leaves IN through the emitters of an npn13G2 common-base stag
 | IN | analog input | SiPM cathode. The signal current flows out of the pin, 50 uA to 9 mA peak, and the pin sits at VREF. |
 | VREF | analog input | input-node setting, 0.3 to 0.8 V. It drives MOS gates only. |
 | IBIAS | current input | 20 uA pushed into the pin, the only reference of the channel |
-| OUT_HG | analog output | HG pulse, negative-going from a baseline of 2.1 to 2.4 V with up to 1.5 V of swing |
+| OUT_HG | analog output | HG pulse, negative-going from a baseline of 2.0 to 2.4 V (row rest_hg) with up to 1.5 V of swing |
 | OUT_LG | analog output | LG pulse, likewise |
 
 ## Operating conditions
