@@ -423,10 +423,11 @@ worked cases through it with runs of the whole channel.
        0.28 mA but takes pm_cf_peak to 44 degrees and zin to 19.7 Ohm, and the
        IP with the discriminator would reach 10.7 mW.
      - blocks a row
-     - The channel comes down from 2.94 to 2.55 mA or less at tt with every
-       row met. fe_bias now supplies most of the HG collectors' standing
-       current, so the HG mirror and the HG TIA's input sink carry only the
-       rest, and the TIAs give up current (design notes, "Power").
+     - The channel comes down from 2.94 to 2.49 mA (8.21 mW) at tt with
+       every row met. fe_bias now supplies most of the HG collectors'
+       standing current, so the HG mirror and the HG TIA's input sink carry
+       only the rest, and the two TIAs give up 0.14 mA between them (design
+       notes, "Power").
      - power (power, power_room), loops and zin at every corner
    * - R45
      - A model row on the HG peak time at 9 mA cannot be met, because OUT_HG
