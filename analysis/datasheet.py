@@ -576,7 +576,7 @@ DESCRIPTION = """\
 
 The channel reads one SiPM array at its cathode and turns the sensor current into two voltage pulses. The high-gain (HG) output serves timing and small signals, and the low-gain (LG) output keeps its charge linear up to a 9 mA peak pulse. The channel is drawn as IP in IHP SG13G2 for an industrial scintillation gamma spectrometer, and it runs from one supply and one bias current.
 
-The sensor current leaves IN through the emitters of an npn13G2 common-base stage. A current-feedback amplifier drives the common bases so that the input impedance stays low, and a slow loop holds IN at VREF. The common-base devices are split 80 to 8, so 10/11 of the current goes to the HG branch and 1/11 to the LG branch. Each branch passes sg13_hv NMOS cascodes and an sg13_hv PMOS cascode mirror into a shunt-feedback transimpedance amplifier (TIA). A clamp on the HG mirror input takes over the HG current above about 1.3 mA of input, so the HG devices keep their share and the split stays exact after the HG mirror saturates. Both outputs are negative-going pulses from a baseline near 2.2 V.
+The sensor current leaves IN through the emitters of an npn13G2 common-base stage. A current-feedback amplifier drives the common bases so that the input impedance stays low, and a slow loop holds IN at VREF. The common-base devices are split 80 to 8, so 10/11 of the current goes to the HG branch and 1/11 to the LG branch. Each branch passes sg13_hv NMOS cascodes and an sg13_hv PMOS cascode mirror into a shunt-feedback transimpedance amplifier (TIA). A clamp on the HG mirror input takes over the HG current above about 1.3 mA of input, so the HG devices keep their share and the split stays exact after the HG mirror saturates. Both outputs are negative-going pulses from a baseline near 2.2 V. The TIAs are compensated for 2 pF on each output, and a lighter or heavier load lowers their phase margin.
 
 ## Features
 
@@ -632,7 +632,7 @@ The sensor current leaves IN through the emitters of an npn13G2 common-base stag
 | Temperature | -40 | 27 | 85 | C |
 | Input-node setting, VREF | 0.3 | 0.55 | 0.8 | V |
 | Bias current into IBIAS | | 20 | | uA |
-| Load on each output | | 2 | | pF |
+| Load on each output, the load that the TIAs are compensated for | 2 | 2 | 2 | pF |
 | Peak sensor current | 0.05 | | 9 | mA |
 
 Every figure of this datasheet is taken with the testbench SiPM on IN. It has 40 pF of array capacitance, and each fired cell adds a quench resistance Rq of 200 kOhm with Cq+Cd of 90 fF. Its pulses rise in 1 ns and decay in 36 ns, and its bias return is an AC ground through 2 Ohm. A further 2 pF of pad and protection capacitance sits on IN.

@@ -25,7 +25,7 @@ The SiPM cathode hangs on IN. An npn13G2 super common-base stage supplies the se
 | IN | analog in | VREF | SiPM cathode; the signal current flows out of the pin, 50 uA to 9 mA peak |
 | VREF | analog in | 0.3 to 0.8 V | input-node setting; drives MOS gates only |
 | IBIAS | current in | 20 uA | bench current pushed into the pin; the only reference |
-| OUT_HG, OUT_LG | analog out | baseline 2.04 to 2.32 V over the corners, 1.5 V swing down | each loaded by 2 pF |
+| OUT_HG, OUT_LG | analog out | baseline 2.04 to 2.32 V over the corners, 1.5 V swing down | loaded by 2 pF each, the load that the TIAs are compensated for |
 
 The channel has no trim. Offsets and gains are untrimmed.
 
@@ -87,7 +87,7 @@ Each drawn leaf also has a configuration of kind analog with one row on its extr
 
 Two crossings of the ranges failed a row once and are now corners of the sign-off as well: fast_hot_low (ff, 3.0 V, 85 C, fast passives), where the HG TIA had 44 deg of margin before its compensation was raised, and fast_slowpassives (ff, 3.6 V, 85 C, slow passives), where lg_shift was 1.48% before the LG TIA's first stage was given more gain. A third crossing, slow_fastpassives, runs outside CI in `make crossings` (see `doc/crossings.md`, from the extracted core).
 
-The division ratio spreads by 6.3% at tt (sigma over mean of 12 mismatch samples). The LG gain follows the drawn npn areas within 0.4% in every sample, and seeds 1 to 12 happen to draw an LG area share that spreads by more than independent draws give (see "Division ratio spread" in `doc/design_notes.rst`). The spread is reported, not bounded per sample.
+The division ratio spreads by 5.0% at tt (sigma over mean of 12 mismatch samples). The LG gain follows the drawn npn areas within 0.4% in every sample (see "Division ratio spread" in `doc/design_notes.rst`). The spread is reported, not bounded per sample.
 
 ## Drawn core
 
